@@ -1,0 +1,53 @@
+# specring: make typ | corners | mc | logic-tb | cal_fsm | test
+# The benches run through signoff (signoff sim prints every figure a bench
+# prints; signoff run is the sign-off). Targets of later issues (layout, model,
+# logic flow, datasheet) are not here yet: signoff/pending lists them.
+
+SHELL   := /bin/bash
+CONFIG  := signoff/specring.toml
+JOBS    ?= $(shell nproc)
+BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias fsm
+SIM      = signoff sim $(CONFIG)
+
+.PHONY: typ corners mc blocks logic-tb cal_fsm test pending clean
+
+# The whole channel on transistors at the typical corner (cal_fsm calibrating).
+typ:
+	$(SIM) channel --corner typ -j $(JOBS)
+
+# Every corner: the channel, power-down and each block deck.
+corners:
+	$(SIM) channel pd $(BLOCKS) --corner typ,slow_cold,fast_hot -j $(JOBS)
+
+# Fixed-seed mismatch, 50 samples at the typical corner (offsets before and
+# after trim, global rejection, polarity symmetry).
+mc:
+	$(SIM) mc --samples 50 -j $(JOBS)
+
+blocks:
+	$(SIM) $(BLOCKS) --corner typ -j $(JOBS)
+
+# Icarus test of the calibration FSM (sequence, HOLD/RELEASE, err, en/rst_n).
+logic-tb:
+	bash tb/run.sh
+
+# Regenerate spice/cal_fsm.spice from rtl/cal_fsm.sv (Yosys, sg13g2_stdcell).
+cal_fsm:
+	bash scripts/synth_cal_fsm.sh
+
+# The sign-off, then the list of what is not met or not built yet.
+# Ends with signoff's verdict line, after the pending list and the run times.
+test: logic-tb
+	@mkdir -p build
+	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.out; \
+	rc=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	python3 scripts/run_times.py build/signoff/specring/report.json || rc=1; \
+	tail -n 1 build/signoff.out; exit $$rc
+
+pending:
+	@echo "== signoff/pending: unmet rows and what is not built yet =="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,255 @@
+specring mc bench: the analog core on the FSM's timing, one mismatch sample a run
+* The channel without cal_fsm (specring_core): en at 0.1 ms, rst_pr released
+* after SYNC+WAKE (18 cycles), rst_ro after SETTLE+SAR+HOLD (39 cycles), as the
+* wake-up sequence of the architecture sets them. DAC at 8'h80 (before trim):
+*   +10 % on each sector in turn, -10 % on each in turn, then all eight +10 %
+*   and all eight -10 %; pulses of tw, one every tw2.
+* Then the SAR, by alterparam and reset: one short wake-up a bit, the StrongARM
+* deciding at the end of one clk_cmp cycle with the readout still in reset; and
+* a last run at the final code through the readout's release.
+* Figures: global_ratio (all-eight +10 % peak over the smallest single-sector
+* +10 % peak), global_ratio_neg (the same for -10 %), pm_ratio (worst sector's
+* smaller over larger of its +10 % and -10 % peaks), delta0..7 (vrcp_k - vavg at
+* rest, mV), baseline_pre_mv (vout - vref in reset at 8'h80), code_trim,
+* baseline_post_mv (vout - vref after the release at the trimmed code).
+.param ibg=1n
+.param stim=1
+.param tcyc=30.518u
+.param ten=0.1m
+.param trpr={ten+18*tcyc}
+.param trro={ten+39*tcyc}
+.param trro_on=1
+.param tp0=2.0m tw=0.2m tw2=0.4m
+.param tn0={tp0+8*tw2}
+.param tg0={tn0+8*tw2}
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=1
+.param tck=0.8m
+
+vdda vdda 0 {vdd}
+vhost vhost 0 {vdd}
+iibias vhost ibias 20n
+ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vddd})
+vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
+* trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
+vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
+* One comparator evaluation (a clk_cmp cycle high) at tck, in every run; the
+* first run's falls in WAKE and is not read.
+vck clk_cmp 0 pwl(0 0 {tck} 0 {tck+5n} {vddd} {tck+tcyc} {vddd} {tck+tcyc+5n} 0)
+vc0 code0 0 {c0*vddd}
+vc1 code1 0 {c1*vddd}
+vc2 code2 0 {c2*vddd}
+vc3 code3 0 {c3*vddd}
+vc4 code4 0 {c4*vddd}
+vc5 code5 0 {c5*vddd}
+vc6 code6 0 {c6*vddd}
+vc7 code7 0 {c7*vddd}
+
+* Photodiode k: +10 % pulse at tp0+k*tw2, -10 % at tn0+k*tw2, all-eight +10 % at
+* tg0 and -10 % at tg0+tw2; stim = 0 removes every pulse.
+.param a={0.1*stim}
+ipd0 pd0 0 pwl(0 {ibg} {tp0+0*tw2} {ibg} {tp0+0*tw2+1u} {ibg*(1+a)} {tp0+0*tw2+tw} {ibg*(1+a)} {tp0+0*tw2+tw+1u} {ibg}
++ {tn0+0*tw2} {ibg} {tn0+0*tw2+1u} {ibg*(1-a)} {tn0+0*tw2+tw} {ibg*(1-a)} {tn0+0*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd1 pd1 0 pwl(0 {ibg} {tp0+1*tw2} {ibg} {tp0+1*tw2+1u} {ibg*(1+a)} {tp0+1*tw2+tw} {ibg*(1+a)} {tp0+1*tw2+tw+1u} {ibg}
++ {tn0+1*tw2} {ibg} {tn0+1*tw2+1u} {ibg*(1-a)} {tn0+1*tw2+tw} {ibg*(1-a)} {tn0+1*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd2 pd2 0 pwl(0 {ibg} {tp0+2*tw2} {ibg} {tp0+2*tw2+1u} {ibg*(1+a)} {tp0+2*tw2+tw} {ibg*(1+a)} {tp0+2*tw2+tw+1u} {ibg}
++ {tn0+2*tw2} {ibg} {tn0+2*tw2+1u} {ibg*(1-a)} {tn0+2*tw2+tw} {ibg*(1-a)} {tn0+2*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd3 pd3 0 pwl(0 {ibg} {tp0+3*tw2} {ibg} {tp0+3*tw2+1u} {ibg*(1+a)} {tp0+3*tw2+tw} {ibg*(1+a)} {tp0+3*tw2+tw+1u} {ibg}
++ {tn0+3*tw2} {ibg} {tn0+3*tw2+1u} {ibg*(1-a)} {tn0+3*tw2+tw} {ibg*(1-a)} {tn0+3*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd4 pd4 0 pwl(0 {ibg} {tp0+4*tw2} {ibg} {tp0+4*tw2+1u} {ibg*(1+a)} {tp0+4*tw2+tw} {ibg*(1+a)} {tp0+4*tw2+tw+1u} {ibg}
++ {tn0+4*tw2} {ibg} {tn0+4*tw2+1u} {ibg*(1-a)} {tn0+4*tw2+tw} {ibg*(1-a)} {tn0+4*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd5 pd5 0 pwl(0 {ibg} {tp0+5*tw2} {ibg} {tp0+5*tw2+1u} {ibg*(1+a)} {tp0+5*tw2+tw} {ibg*(1+a)} {tp0+5*tw2+tw+1u} {ibg}
++ {tn0+5*tw2} {ibg} {tn0+5*tw2+1u} {ibg*(1-a)} {tn0+5*tw2+tw} {ibg*(1-a)} {tn0+5*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd6 pd6 0 pwl(0 {ibg} {tp0+6*tw2} {ibg} {tp0+6*tw2+1u} {ibg*(1+a)} {tp0+6*tw2+tw} {ibg*(1+a)} {tp0+6*tw2+tw+1u} {ibg}
++ {tn0+6*tw2} {ibg} {tn0+6*tw2+1u} {ibg*(1-a)} {tn0+6*tw2+tw} {ibg*(1-a)} {tn0+6*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+ipd7 pd7 0 pwl(0 {ibg} {tp0+7*tw2} {ibg} {tp0+7*tw2+1u} {ibg*(1+a)} {tp0+7*tw2+tw} {ibg*(1+a)} {tp0+7*tw2+tw+1u} {ibg}
++ {tn0+7*tw2} {ibg} {tn0+7*tw2+1u} {ibg*(1-a)} {tn0+7*tw2+tw} {ibg*(1-a)} {tn0+7*tw2+tw+1u} {ibg}
++ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
+cpd0 pd0 0 0.5p
+cpd1 pd1 0 0.5p
+cpd2 pd2 0 0.5p
+cpd3 pd3 0 0.5p
+cpd4 pd4 0 0.5p
+cpd5 pd5 0 0.5p
+cpd6 pd6 0 0.5p
+cpd7 pd7 0 0.5p
+
+xdut vdda 0 ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
++ clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp specring_core
+cout vout 0 1p
+
+.include spice/specring.sp
+
+.control
+* the same times as the .param lines above
+let tcyc = 30.518e-6
+let ten = 0.1e-3
+let trro = ten + 39*tcyc
+let tp0 = 2.0e-3
+let tw = 0.2e-3
+let tw2 = 0.4e-3
+let tn0 = tp0 + 8*tw2
+let tg0 = tn0 + 8*tw2
+let tend = tg0 + 2*tw2
+let tck = 0.8e-3
+
+* ---- 1. before trim, DAC at 8'h80: the stimulus run
+save v(vout) v(vref) v(xdut.vavg) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vrcp2)
++ v(xdut.vrcp3) v(xdut.vrcp4) v(xdut.vrcp5) v(xdut.vrcp6) v(xdut.vrcp7)
+tran 1u $&tend 0 5u
+
+let tq1 = tp0 - 0.1e-3
+let tq2 = tp0
+meas tran bpre avg v(vout) from=$&tq1 to=$&tq2
+let tb1 = trro - 60e-6
+let tb2 = trro - 10e-6
+meas tran vo_rst avg v(vout) from=$&tb1 to=$&tb2
+meas tran vr_rst avg v(vref) from=$&tb1 to=$&tb2
+let baseline_pre_mv = (vo_rst - vr_rst)*1e3
+
+* rest offsets of each sector against the mean
+let k = 0
+dowhile k < 8
+  meas tran dr avg v(xdut.vrcp$&k) from=$&tq1 to=$&tq2
+  meas tran da avg v(xdut.vavg) from=$&tq1 to=$&tq2
+  let dmv = (dr - da)*1e3
+  echo "delta$&k = $&dmv"
+  let k = k + 1
+end
+
+* single-sector peaks, both signs, and the rise for either sign
+let pmin_pos = 1e9
+let pmin_neg = 1e9
+let pm_ratio = 1e9
+let k = 0
+dowhile k < 8
+  let t1 = tp0 + k*tw2
+  let t2 = t1 + tw
+  meas tran b find v(vout) at=$&t1
+  meas tran m max v(vout) from=$&t1 to=$&t2
+  let pp = m - b
+  let t1 = tn0 + k*tw2
+  let t2 = t1 + tw
+  meas tran b find v(vout) at=$&t1
+  meas tran m max v(vout) from=$&t1 to=$&t2
+  let pn = m - b
+  let ppmv = pp*1e3
+  let pnmv = pn*1e3
+  echo "peak_pos$&k = $&ppmv"
+  echo "peak_neg$&k = $&pnmv"
+  if pp < pmin_pos
+    let pmin_pos = pp
+  end
+  if pn < pmin_neg
+    let pmin_neg = pn
+  end
+  let r = pp/pn
+  if pn < pp
+    let r = pn/pp
+  end
+  if r < pm_ratio
+    let pm_ratio = r
+  end
+  let k = k + 1
+end
+
+* all-eight steps: the largest excursion of either sign
+let t1 = tg0
+let t2 = t1 + tw
+meas tran b find v(vout) at=$&t1
+meas tran m max v(vout) from=$&t1 to=$&t2
+meas tran n min v(vout) from=$&t1 to=$&t2
+let gp = m - b
+if (b - n) > gp
+  let gp = b - n
+end
+let t1 = tg0 + tw2
+let t2 = t1 + tw
+meas tran b find v(vout) at=$&t1
+meas tran m max v(vout) from=$&t1 to=$&t2
+meas tran n min v(vout) from=$&t1 to=$&t2
+let gn = m - b
+if (b - n) > gn
+  let gn = b - n
+end
+let global_ratio = gp/pmin_pos
+let global_ratio_neg = gn/pmin_neg
+let peak_min_mv = pmin_pos*1e3
+print global_ratio
+print global_ratio_neg
+print pm_ratio
+print peak_min_mv
+print baseline_pre_mv
+
+* ---- 2. the SAR: one short wake-up a bit, readout in reset, one evaluation.
+* The search state lives in the const plot; each trial's plot is destroyed.
+destroy all
+setplot const
+alterparam stim = 0
+alterparam trro_on = 0
+let code = 0
+let bit = 128
+let tread = tck + tcyc - 1e-6
+let trun = tck + tcyc + 5e-6
+repeat 8
+  let trial = code + bit
+  let rest = trial
+  let j = 0
+  repeat 8
+    let bj = rest - 2*floor(rest/2)
+    alterparam c$&j = $&bj
+    let rest = floor(rest/2)
+    let j = j + 1
+  end
+  reset
+  save v(cmp)
+  tran 1u $&trun 0 5u
+  meas tran vc find v(cmp) at=$&tread
+  set vcs = "$&vc"
+  setplot const
+  destroy all
+  let vcv = $vcs
+  if vcv < 0.5
+    let code = trial
+  end
+  let bit = floor(bit/2)
+end
+let code_trim = code
+print code_trim
+
+* ---- 3. the final code through the readout's release
+let rest = code
+let j = 0
+repeat 8
+  let bj = rest - 2*floor(rest/2)
+  alterparam c$&j = $&bj
+  let rest = floor(rest/2)
+  let j = j + 1
+end
+alterparam trro_on = 1
+reset
+save v(vout) v(vref)
+let trun = trro + 0.3e-3
+let tb1 = trro + 0.2e-3
+let tb2 = trro + 0.3e-3
+tran 1u $&trun 0 5u
+meas tran vo_post avg v(vout) from=$&tb1 to=$&tb2
+meas tran vr_post avg v(vref) from=$&tb1 to=$&tb2
+let baseline_post_mv = (vo_post - vr_post)*1e3
+print baseline_post_mv
+.endc
+.end

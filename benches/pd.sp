@@ -1,0 +1,50 @@
+specring power-down bench: analog supply current with en = 0, photocurrents off
+* The whole channel (cal_fsm on transistors, on vddd) held in power-down with the
+* host clock running; ibias is still sourced by the host from its own rail and
+* is not analog supply current. The figure is the mean vdda current over the
+* last 0.5 ms of a 1 ms transient (a failed operating point would leave latches
+* metastable, so it is not taken from an op).
+.param ibg=0
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vhost vhost 0 {vdd}
+iibias vhost ibias 20n
+vclk clk 0 pulse(0 {vddd} 15.26u 5n 5n 15.254u 30.518u)
+ven en 0 0
+vrstn rst_n 0 {vddd}
+
+ipd0 pd0 0 {ibg}
+ipd1 pd1 0 {ibg}
+ipd2 pd2 0 {ibg}
+ipd3 pd3 0 {ibg}
+ipd4 pd4 0 {ibg}
+ipd5 pd5 0 {ibg}
+ipd6 pd6 0 {ibg}
+ipd7 pd7 0 {ibg}
+cpd0 pd0 0 0.5p
+cpd1 pd1 0 0.5p
+cpd2 pd2 0 0.5p
+cpd3 pd3 0 0.5p
+cpd4 pd4 0 0.5p
+cpd5 pd5 0 0.5p
+cpd6 pd6 0 0.5p
+cpd7 pd7 0 0.5p
+
+xdut vdda 0 vddd ibias clk en rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ vout done err code0 code1 code2 code3 code4 code5 code6 code7 specring
+cout vout 0 1p
+
+.include spice/specring.sp
+
+.control
+save i(vdda) i(vddd)
+tran 1u 1m 0 10u
+meas tran ia avg i(vdda) from=0.5m to=1m
+meas tran id avg i(vddd) from=0.5m to=1m
+let i_pd_na = -ia*1e9
+let i_pd_vddd_na = -id*1e9
+print i_pd_na
+print i_pd_vddd_na
+.endc
+.end

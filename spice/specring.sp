@@ -1,0 +1,67 @@
+* specring: one ring of a boundary-crossing vision channel (IHP SG13G2)
+* Top level. Not a signoff cell: the decks include it, and signoff supplies the
+* leaf blocks (photoreceptor, fa_ab_array, mirror, readout, trim_dac, strongarm,
+* bias, cal_fsm) from their own files.
+*
+* specring_core: the analog channel without the calibration FSM; its reset,
+*   comparator clock and trim code are pins (the mc bench drives them on the
+*   FSM's timing).
+* specring: the channel with cal_fsm, pins as in the architecture's pin table.
+
+* ---------------------------------------------------------------------------
+* Analog core
+* pins: supplies, bias input, enable, the eight photodiode cathodes, the
+* readout output and its replica, the FSM-side controls and the comparator out.
+.subckt specring_core vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ vout vref rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp
+
+* Bias: every bias line from the ibias pin (20 nA); en = 0 parks every line.
+xbias ibias en en_b vbn_fa vbn_ab vbn_ro vcasn vbp_pr vbp_ro vbn_dac vbp_dac vdda vss bias
+
+* Reset complements for the transmission-gate switches, on vdda. Minimum
+* inverters: they drive only switch gates (a few fF); delay is irrelevant at
+* the FSM's 30.5 us cycle.
+xirp_p rst_pr_b rst_pr vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xirp_n rst_pr_b rst_pr vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xirr_p rst_ro_b rst_ro vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xirr_n rst_ro_b rst_ro vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+
+* Eight adaptive log photoreceptors, one per sector.
+xpr0 pd0 vrcp0 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr1 pd1 vrcp1 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr2 pd2 vrcp2 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr3 pd3 vrcp3 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr4 pd4 vrcp4 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr5 pd5 vrcp5 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr6 pd6 vrcp6 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+xpr7 pd7 vrcp7 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
+
+* Follower-aggregator and antibump array: vavg is the mean, isum the summed
+* antibump outer-leg current.
+xarr vrcp0 vrcp1 vrcp2 vrcp3 vrcp4 vrcp5 vrcp6 vrcp7 vavg isum vbn_fa vbn_ab vcasn
++ vdda vss fa_ab_array
+
+* Mirror: isum (sunk by the antibumps) copied into a sink on the readout input.
+xmir isum iro en_b vdda vss mirror
+
+* Trim DAC: net (code-128)*I_LSB sunk from the readout input.
+xdac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn_dac vbp_dac en en_b
++ vdda vss trim_dac
+
+* Adaptive log readout with its DC replica vref.
+xro iro vout vref rst_ro rst_ro_b en en_b vbp_ro vcasn vbn_ro vdda vss readout
+
+* StrongARM comparator: cmp = 1 when vout > vref.
+xcmp vout vref clk_cmp cmp cmpn vdda vss strongarm
+.ends specring_core
+
+* ---------------------------------------------------------------------------
+* The channel with its calibration FSM (on vddd). Pin order as the
+* architecture's pin table.
+.subckt specring vdda vss vddd ibias clk en rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ vout done err code0 code1 code2 code3 code4 code5 code6 code7
+xcore vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
++ clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp specring_core
+xfsm clk rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5
++ code6 code7 done err vddd vss cal_fsm
+.ends specring
