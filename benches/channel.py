@@ -17,7 +17,7 @@ Figures printed (name = number):
   i_active_ua      vdda + vddd + ibias current, mean over 2.5-3.0 ms (DONE)
   code, err, done  the trim code at 2.9 ms, err and done levels (0/1)
   baseline_post_mv vout - vref at 2.9-3.0 ms, after RELEASE
-  settle_err_mv    vout at done minus the settled baseline
+  settle_err_mv    |vout at done - the settled baseline|
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
 """
 import os
@@ -126,5 +126,5 @@ print("err = %d" % (1 if err > vddd / 2 else 0))
 print("done = %d" % (1 if done > vddd / 2 else 0))
 print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
 print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
-print("settle_err_mv = %.4g" % ((vout_at_done - vsettled) * 1e3))
+print("settle_err_mv = %.4g" % (abs(vout_at_done - vsettled) * 1e3))
 print("vout_base_v = %.4g" % vbase)
