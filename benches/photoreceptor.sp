@@ -171,6 +171,11 @@ if x3/x1 > 0.05
 else
   let tau_adapt_s = 0.02/ln(x1/x2)
 end
+* sentinel: no decay seen (the excess grew: leakage drift outruns the
+* adaptation over the 1 s window, tau well above 1 s or undefined) prints 999
+if x3 >= x1
+  let tau_adapt_s = 999
+end
 print tau_adapt_s
 
 * ---- 4. power-down, light on ----
@@ -191,10 +196,10 @@ let i_pd_na = -1e9*ipdn
 print pd_clamp_mv i_pd_na
 
 * capacitor ratio (C_fb+C_in)/C_fb from the drawn sizes (C_fb 6.4u square,
-* C_in 30u x 20u and 27.5u square; area 1.5 fF/um2 and edge 0.04 fF/um as in
+* C_in 15u x 20u and 32.5u square; area 1.5 fF/um2 and edge 0.04 fF/um as in
 * the kit's cmim card)
 let cfb = 1.5*6.4*6.4 + 0.04*4*6.4
-let cin = 1.5*(30*20 + 27.5*27.5) + 0.04*(100 + 4*27.5)
+let cin = 1.5*(15*20 + 32.5*32.5) + 0.04*(70 + 4*32.5)
 let cap_ratio = (cfb + cin)/cfb
 print cap_ratio
 .endc

@@ -54,7 +54,7 @@ xdut iro vout vref rst rst_b en en_b vbp vcas vbn vdda 0 readout
 
 .control
 * ---- 1. reset-mode DC ----
-save v(vout) v(vref) v(xdut.nc) v(xdut.pm)
+save v(vout) v(vref) v(xdut.nc) v(xdut.pim)
 alterparam en0=1
 alterparam rst1=1
 alterparam it=17.6n
@@ -69,9 +69,9 @@ let vout_dc = v(vout)
 let vref_dc = v(vref)
 let vout_vref_mv = 1e3*(v(vout) - v(vref))
 let dc_step2_mv = 1e3*($vdc11 - v(vout))
-* swing left: up to the PU's drain (V_SD >= 150 mV), down to the cascode's
+* swing left: up to the self-cascode node pim less 150 mV (V_SD of Mps), down to the cascode's
 * source plus 150 mV
-let swing_up_mv = 1e3*(v(xdut.pm) - 0.15 - v(vout))
+let swing_up_mv = 1e3*(v(xdut.pim) - 0.15 - v(vout))
 let swing_dn_mv = 1e3*(v(vout) - v(xdut.nc) - 0.15)
 print vout_dc vref_dc vout_vref_mv dc_step2_mv swing_up_mv swing_dn_mv
 

@@ -16,7 +16,8 @@
 * vbn   nFET bias line (vbn_ro; NU 10 nA): the replica's input sink
 *
 * The photoreceptor loop on iro: Mfb2 (gate vfb2) supplies I_in into iro as a
-* subthreshold follower, the cascoded amplifier Mn2/Mc2/Mp2 holds iro, the
+* subthreshold follower, the amplifier (pFET input Mpi on iro, self-cascoded;
+* nFET load: NU sinks on vbn, cascoded on vcas) holds iro, the
 * divider C_fb2 (vout-vfb2) over C_in2 (vfb2-vss) sets A2 = 18, the adaptive
 * element Ma2 restores the DC. The input node carries only drain capacitance
 * (no photodiode), so its pole is far above the output pole and the loop is
@@ -24,13 +25,18 @@
 *
 * Scaling of the replica (same current densities, stated for the lead): main
 * log follower 8 unit fingers at I_T = 16 nA (2 nA each), replica 5 fingers
-* at 10 nA (one NU on vbn); main amplifier 2 PU (20 nA) into 8 Mn fingers,
-* replica 1 PU (10 nA) into 4 fingers (2.5 nA each). So vref = vout exactly
+* at 10 nA (one NU on vbn); main amplifier 2 NU loads (20 nA) through 4 Mpi
+* fingers w=0.15u l=120u (5 nA each, the photoreceptor's current),
+* replica 1 NU (10 nA) through 2 fingers (5 nA each). So vref = vout exactly
 * when I_in = I_T = 16 nA = 10 nA * 8/5, and trimming vout to vref forces it.
+* The amplifier is the photoreceptor's (second round): pFET input referenced to
+* vdda, so that iro = vdda - V_SG(Mpi) and vout = vfb2 = iro + V_GS(Mfb2) track
+* vdda across corners (the nFET and pFET thresholds move together): vout sits
+* near vdda - 0.4 V at every corner, with room for the nFET cascode below.
 .subckt readout iro vout vref rst rst_b en en_b vbp vcas vbn vdda vss
-* --- main log follower: 8 fingers w=0.3u l=4u (as the photoreceptor's Mfb:
-* narrow W for little overlap tunnelling into vfb2), separate instances so the
-* replica matches them sample by sample
+* --- main log follower: 8 fingers w=0.3u l=4u, 2 nA each at I_T (separate
+* instances so the replica matches them sample by sample); drains at vdda
+* through Mde (pFET, gate en_b: cut in power-down)
 xmfb0 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb1 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb2 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
@@ -39,60 +45,62 @@ xmfb4 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb5 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb6 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb7 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* Mdb w=4u l=0.5u (gate vbp) and Mde w=2u l=0.5u (gate en): drain shield of the
-* follower (overlap tunnelling into vfb2, design review R11) and its cut-off
-* in power-down; twice the photoreceptor's widths for 16 nA.
-xmdb yt vbp y vss sg13_lv_nmos w=4u l=0.5u
-xmde vdda en yt vss sg13_lv_nmos w=2u l=0.5u
-* --- amplifier: 8 Mn fingers w=0.15u l=40u on iro (2.5 nA each, as in the
-* replica), cascode Mc2 w=2u l=2u on vcas (two NU widths for 20 nA), load
-* 2 PU w=1u l=2u with a self-cascode w=8u l=1u (A_amp >= 10*A2/kappa)
-xmn0 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn1 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn2 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn3 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn4 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn5 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn6 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
-xmn7 nc iro vss vss sg13_lv_nmos w=0.15u l=40u
+* Mde w=1u l=0.5u pFET: on (gate en_b = 0) with a few mV drop at 16 nA
+xmde y en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
+* --- amplifier: Mpe w=1u l=0.5u pFET enable (gate en_b); 4 Mpi fingers
+* w=0.15u l=120u on iro (5 nA each, as in the photoreceptor: V_SG sets iro);
+* self-cascode Mpi2 w=4u l=1u (gate iro) raises the pFET side's output
+* resistance; load: 2 NU sinks on vbn (20 nA) under an NU-pair cascode Mc
+* w=2u l=2u on vcas (A_amp >= 10*A2/kappa)
+xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
+xmpi0 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi1 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi2 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi3 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmps vout iro pim vdda sg13_lv_pmos w=4u l=1u
+xmnl0 nc vbn vss vss sg13_lv_nmos w=1u l=2u
+xmnl1 nc vbn vss vss sg13_lv_nmos w=1u l=2u
 xmc vout vcas nc vss sg13_lv_nmos w=2u l=2u
-xmp0 pm vbp vdda vdda sg13_lv_pmos w=1u l=2u
-xmp1 pm vbp vdda vdda sg13_lv_pmos w=1u l=2u
-xmps vout vbp pm vdda sg13_lv_pmos w=8u l=1u
 * --- divider: C_fb2 10u x 10u = 152 fF (release step q/C_fb2 <= 1 mV, R5);
 * C_in2 41.4u x 41.4u = 2.58 pF: ratio (C_fb2+C_in2)/C_fb2 = 18
 xcfb vfb2 vout cap_cmim w=10u l=10u
 xcin vfb2 vss cap_cmim w=41.4u l=41.4u
-* --- adaptive element and reset switch, as in the photoreceptor:
-* Ma2 w=0.15u l=4u pFET (gate ga: vout in normal mode, vss in reset; well at
-* vdda), Mrs2 w=0.15u l=1u nFET reset switch, Mg1/Mg2 the gate drive of Ma2
-xma vfb2 ga vout vdda sg13_lv_pmos w=0.15u l=4u ad=0.05p as=0.05p pd=0.9u ps=0.9u
-xmrs vfb2 rst vout vss sg13_lv_nmos w=0.15u l=1u ad=0.04p as=0.04p pd=0.8u ps=0.8u
-xmg1 ga rst vss vss sg13_lv_nmos w=0.15u l=0.5u
-xmg2 ga rst_b vout vss sg13_lv_nmos w=0.15u l=0.5u
-* --- power-down: Mpk w=0.15u l=10u parks vout; Mcl w=0.15u l=4u clamps iro to
-* the parked vout (active: V_GS = -V(iro), little off-leakage)
+* --- adaptive element: Ma w=0.15u l=0.4u pFET, gate on vfb2, source, drain
+* and well on vout: its gate-oxide tunnelling conductance (about 0.05 pS at
+* typ, 0.3 pS at fast_hot; weakly temperature dependent) carries the net gate
+* leakage on vfb2 in either direction (design review R11)
+xma vout vfb2 vout vout sg13_lv_pmos w=0.15u l=0.4u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+* --- reset switch: complementary pair w=0.15u l=0.13u (pFET gate rst_b, well
+* on vout; nFET gate rst): opposite channel charges cancel at release, and
+* with vout near vdda - 0.4 V both are off by 0.4 V or more when open
+xmrs vfb2 rst_b vout vout sg13_lv_pmos w=0.15u l=0.13u ad=0.04p as=0.04p pd=0.8u ps=0.8u
+xmrn vfb2 rst vout vss sg13_lv_nmos w=0.15u l=0.13u ad=0.04p as=0.04p pd=0.8u ps=0.8u
+* --- power-down: Mpk w=0.15u l=10u parks vout at vss (Mpe and Mde have cut
+* every branch from vdda); Mcl w=0.15u l=4u clamps iro to the parked vout
+* (active: V_GS = -V(iro), far off)
 xmpk vout en_b vss vss sg13_lv_nmos w=0.15u l=10u
 xmcl vout en_b iro vss sg13_lv_nmos w=0.15u l=4u
 
 * --- DC replica (reset closed: vref is its own feedback node; no C_fb, C_in)
-* 5 follower fingers at 10 nA, 4 Mn fingers at 10 nA, one PU load
+* 5 follower fingers at 10 nA (2 nA each), 2 Mpi fingers at 10 nA (5 nA
+* each), one NU load on vbn, one NU cascode on vcas
 xrfb0 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
 xrfb1 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
 xrfb2 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
 xrfb3 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
 xrfb4 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrdb ryt vbp ry vss sg13_lv_nmos w=2.5u l=0.5u
-xrde vdda en ryt vss sg13_lv_nmos w=1.25u l=0.5u
-xrn0 rnc rin vss vss sg13_lv_nmos w=0.15u l=40u
-xrn1 rnc rin vss vss sg13_lv_nmos w=0.15u l=40u
-xrn2 rnc rin vss vss sg13_lv_nmos w=0.15u l=40u
-xrn3 rnc rin vss vss sg13_lv_nmos w=0.15u l=40u
+xrde ry en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
+xrpe rps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
+xrpi0 rpim rin rps vdda sg13_lv_pmos w=0.15u l=120u
+xrpi1 rpim rin rps vdda sg13_lv_pmos w=0.15u l=120u
+xrps vref rin rpim vdda sg13_lv_pmos w=2u l=1u
+xrnl rnc vbn vss vss sg13_lv_nmos w=1u l=2u
 xrc vref vcas rnc vss sg13_lv_nmos w=1u l=2u
-xrp rpm vbp vdda vdda sg13_lv_pmos w=1u l=2u
-xrps vref vbp rpm vdda sg13_lv_pmos w=4u l=1u
-* Rs w=1u l=2u: one NU on vbn, the replica's input sink of 10 nA (I_T*5/8)
-xrs rin vbn vss vss sg13_lv_nmos w=1u l=2u
+* Rs w=1u l=2u: one NU on vbn, the replica's input sink of 10 nA (I_T*5/8),
+* under an NU cascode Rsc on vcas: bare, at V_DS = V(rin) (0.6-0.9 V) it sank
+* about 20 % more than the bias block's diode and put vref 7-17 mV above vout
+xrsc rin vcas rsc vss sg13_lv_nmos w=1u l=2u
+xrs rsc vbn vss vss sg13_lv_nmos w=1u l=2u
 * vref decoupling 20u x 20u = 0.6 pF (>= 0.5 pF): the comparator kicks it
 xcref vref vss cap_cmim w=20u l=20u
 * replica power-down: park vref, clamp rin
