@@ -11,12 +11,12 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
    baseline (design review, second round, case 1).
 
 Figures printed (name = number):
-  peak_mv          vout peak in 3.0-4.0 ms over its mean in 2.9-3.0 ms
+  peak_mv          vout peak in 2.0-2.9 ms over its mean in 1.9-2.0 ms
   cal_time_ms      en to the first time at which done = 1 and vout stays within
-                   5 mV of the settled baseline until the stimulus (3.0 ms)
-  i_active_ua      vdda + vddd + ibias current, mean over 2.5-3.0 ms (DONE)
-  code, err, done  the trim code at 2.9 ms, err and done levels (0/1)
-  baseline_post_mv vout - vref at 2.9-3.0 ms, after RELEASE
+                   5 mV of the settled baseline until the stimulus (2.0 ms)
+  i_active_ua      vdda + vddd + ibias current, mean over 1.6-2.0 ms (DONE)
+  code, err, done  the trim code at 1.9 ms, err and done levels (0/1)
+  baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
   settle_err_mv    |vout at done - the settled baseline|
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
 """
@@ -30,7 +30,7 @@ DIR = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 EN_T = 0.1e-3      # en rises (channel.sp)
-STIM_T = 3.0e-3    # the step on sector 0 (channel.sp)
+STIM_T = 2.0e-3    # the step on sector 0 (channel.sp)
 WINDOW_V = 5e-3    # the specification's 5 mV
 
 

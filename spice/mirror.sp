@@ -21,16 +21,20 @@
 *    0.15, 0.25, 0.45 V). Above the knee the kit's lv nFET keeps an output
 *    conductance of about 3.5 %/100 mV even at L = 24 u, so the gain is
 *    1.10-1.19 at V(iro) = 0.45 V over the corners; the DAC trims it.
-*  - Power-down (en_b = 1): xs2, a pFET in xp2's source, opens the copy
-*    branch; xp1 holds isum at vdda (no current, V_SG = 0) and xn1 holds nd at
-*    vss, so xp1, xp2, xn1 and xn2 are all off and no node floats. xs1, always
-*    on, matches xs2's on-drop in xp1's source (0.2 mV at 16 nA).
+*  - Power-down (en_b = 1): xs1 and xs2, pFETs in the sources of xp1 and
+*    xp2, open both branches, and xn1 holds nd at vss, so xn1 and xn2 are off.
+*    xs1 also cuts the antibump outer legs' supply: with its gate at vss (the
+*    first cut) their off-current flowed through xp1, 4 nA at fast_hot (the
+*    antibump tail stacks at V_GS = 0). isum then sinks to the antibump tails
+*    (a few mV); xp1 and xp2 have no source supply, so nothing conducts.
+*    In active mode xs1 and xs2 are both on (gate at vss), with equal drops
+*    (0.2 mV at 16 nA).
 *
 * ports: isum (pFET diode, from the antibump outer legs), iro (readout input,
 *        sunk), en_b (1 = power-down, on vdda), vdda, vss
 .subckt mirror isum iro en_b vdda vss
-xs1 sp1  vss  vdda vdda sg13_lv_pmos w=1u l=0.5u
-* ^ always-on pFET: matches xs2's on-drop in the diode side (R_on about 10 kohm)
+xs1 sp1  en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
+* ^ diode-side switch: opens xp1's branch in power-down; matches xs2's on-drop
 xs2 sp2  en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
 * ^ enable switch: opens the copy branch when en_b = 1
 xp1 isum isum sp1 vdda sg13_lv_pmos w=40u l=2u ng=2
