@@ -39,6 +39,12 @@ def deck(name, body, params=""):
     with open(path, "w") as f:
         f.write("* specring channel bench, assembled by benches/channel.py\n")
         f.write(".include %s\n.include %s\n" % (HEADER, NETLIST))
+        # The stdcell FSM's edges stall gear ("timestep too small" at a clock
+        # edge, on pd0, en_b or a code line, 0.17-0.63 ms): 1 fF from every
+        # node to ground (cshunt, far below any node's own capacitance) takes
+        # the nodes without capacitance out of the Newton trouble; ngspice's
+        # default reltol with a finer abstol (nA-level branches) keeps it fast.
+        f.write(".option reltol=1e-3 abstol=1e-14 cshunt=1e-15\n")
         f.write(".include %s\n" % os.path.join(ROOT, "spice", "specring.sp"))
         f.write(open(os.path.join(ROOT, "benches", body)).read())
         f.write(params)

@@ -15,11 +15,11 @@
 .include benches/channel_circuit.sp
 
 .control
-save v(vout) v(xdut.xcore.vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3)
+save v(vout) v(xdut.vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) i(vdda) i(vddd) i(vhost)
 tran 1u 2.9m 0 5u
 * Figures for channel.py; the waveforms it needs go to channel.dat.
-wrdata channel.dat v(vout) v(done) v(xdut.xcore.vref)
+wrdata channel.dat v(vout) v(done) v(xdut.vref)
 meas tran t_done when v(done)=0.6 rise=1
 meas tran vdone_end find v(done) at=1.9m
 meas tran verr_end find v(err) at=1.9m
@@ -32,7 +32,7 @@ meas tran b5 find v(code5) at=1.9m
 meas tran b6 find v(code6) at=1.9m
 meas tran b7 find v(code7) at=1.9m
 meas tran vbase avg v(vout) from=1.9m to=2.0m
-meas tran vrefbase avg v(xdut.xcore.vref) from=1.9m to=2.0m
+meas tran vrefbase avg v(xdut.vref) from=1.9m to=2.0m
 meas tran vpeak max v(vout) from=2.0m to=2.9m
 meas tran ia avg i(vdda) from=1.6m to=2.0m
 meas tran id avg i(vddd) from=1.6m to=2.0m

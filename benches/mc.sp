@@ -3,7 +3,8 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 * after SYNC+WAKE (18 cycles), rst_ro after SETTLE+SAR+HOLD (39 cycles), as the
 * wake-up sequence of the architecture sets them. DAC at 8'h80 (before trim):
 *   +10 % on each sector in turn, -10 % on each in turn, then all eight +10 %
-*   and all eight -10 %; pulses of tw, one every tw2.
+*   and all eight -10 %; pulses of tw = 0.6 ms (the readout's step response is
+*   within a few % of its end by then at typ), one every tw2 = 1.4 ms.
 * Then the SAR, by alterparam and reset: one short wake-up a bit, the StrongARM
 * deciding at the end of one clk_cmp cycle with the readout still in reset; and
 * a last run at the final code through the readout's release.
@@ -19,7 +20,7 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 .param trpr={ten+18*tcyc}
 .param trro={ten+39*tcyc}
 .param trro_on=1
-.param tp0=2.0m tw=0.2m tw2=0.4m
+.param tp0=2.0m tw=0.6m tw2=1.4m
 .param tn0={tp0+8*tw2}
 .param tg0={tn0+8*tw2}
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=1
@@ -100,8 +101,8 @@ let tcyc = 30.518e-6
 let ten = 0.1e-3
 let trro = ten + 39*tcyc
 let tp0 = 2.0e-3
-let tw = 0.2e-3
-let tw2 = 0.4e-3
+let tw = 0.6e-3
+let tw2 = 1.4e-3
 let tn0 = tp0 + 8*tw2
 let tg0 = tn0 + 8*tw2
 let tend = tg0 + 2*tw2

@@ -1,8 +1,8 @@
 specring power-down bench: analog supply current with en = 0, photocurrents off
 * The whole channel (cal_fsm on transistors, on vddd) held in power-down with the
 * host clock running; ibias is still sourced by the host from its own rail and
-* is not analog supply current. The figure is the mean vdda current over the
-* last 0.5 ms of a 1 ms transient (a failed operating point would leave latches
+* is not analog supply current. The figure is the mean vdda current over
+* 0.2-0.4 ms of a 0.4 ms transient (a failed operating point would leave latches
 * metastable, so it is not taken from an op).
 .param ibg=0
 
@@ -36,12 +36,14 @@ xdut vdda 0 vddd ibias clk en rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 cout vout 0 1p
 
 .include spice/specring.sp
+* The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
+.option reltol=1e-3 abstol=1e-14 cshunt=1e-15
 
 .control
 save i(vdda) i(vddd)
-tran 1u 1m 0 10u
-meas tran ia avg i(vdda) from=0.5m to=1m
-meas tran id avg i(vddd) from=0.5m to=1m
+tran 1u 0.4m 0 10u
+meas tran ia avg i(vdda) from=0.2m to=0.4m
+meas tran id avg i(vddd) from=0.2m to=0.4m
 let i_pd_na = -ia*1e9
 let i_pd_vddd_na = -id*1e9
 print i_pd_na
