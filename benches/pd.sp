@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vhost vhost 0 {vdd}
 iibias vhost ibias 20n
-vclk clk 0 pulse(0 {vddd} 15.26u 5n 5n 15.254u 30.518u)
+vclk clk 0 pulse(0 {vddd} 15.26u 0.2n 0.2n 15.2588u 30.518u)
 ven en 0 0
 vrstn rst_n 0 {vddd}
 

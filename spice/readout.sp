@@ -25,7 +25,7 @@
 *
 * Scaling of the replica (same current densities, stated for the lead): main
 * log follower 8 unit fingers at I_T = 16 nA (2 nA each), replica 5 fingers
-* at 10 nA (one NU on vbn); main amplifier 2 NU loads (20 nA) through 4 Mpi
+* at 10 nA (one NU on vbn); main amplifier 4 NU loads (40 nA) through 8 Mpi
 * fingers w=0.15u l=120u (5 nA each, the photoreceptor's current),
 * replica 1 NU (10 nA) through 2 fingers (5 nA each). So vref = vout exactly
 * when I_in = I_T = 16 nA = 10 nA * 8/5, and trimming vout to vref forces it.
@@ -47,24 +47,35 @@ xmfb6 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xmfb7 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * Mde w=1u l=0.5u pFET: on (gate en_b = 0) with a few mV drop at 16 nA
 xmde y en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-* --- amplifier: Mpe w=1u l=0.5u pFET enable (gate en_b); 4 Mpi fingers
+* --- amplifier: Mpe w=1u l=0.5u pFET enable (gate en_b); 8 Mpi fingers
 * w=0.15u l=120u on iro (5 nA each, as in the photoreceptor: V_SG sets iro);
-* self-cascode Mpi2 w=4u l=1u (gate iro) raises the pFET side's output
-* resistance; load: 2 NU sinks on vbn (20 nA) under an NU-pair cascode Mc
-* w=2u l=2u on vcas (A_amp >= 10*A2/kappa)
+* self-cascode Mpi2 w=8u l=1u (gate iro) raises the pFET side's output
+* resistance; load: 4 NU sinks on vbn (40 nA) under a cascode Mc w=4u l=2u on
+* vcas (A_amp >= 10*A2/kappa). 40 nA, not 20: in reset the output drives
+* C_in2 + C_fb2, and each SAR bit leaves the readout one cycle (30.5 us) to
+* settle after a code change: with 20 nA and 2.7 pF it took 62 us to 90 %,
+* with 40 nA and 1.36 pF 16 us (the plan's SAR bit budget: 25 us).
 xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
 xmpi0 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
 xmpi1 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
 xmpi2 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
 xmpi3 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmps vout iro pim vdda sg13_lv_pmos w=4u l=1u
+xmpi4 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi5 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi6 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmpi7 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
+xmps vout iro pim vdda sg13_lv_pmos w=8u l=1u
 xmnl0 nc vbn vss vss sg13_lv_nmos w=1u l=2u
 xmnl1 nc vbn vss vss sg13_lv_nmos w=1u l=2u
-xmc vout vcas nc vss sg13_lv_nmos w=2u l=2u
-* --- divider: C_fb2 10u x 10u = 152 fF (release step q/C_fb2 <= 1 mV, R5);
-* C_in2 41.4u x 41.4u = 2.58 pF: ratio (C_fb2+C_in2)/C_fb2 = 18
-xcfb vfb2 vout cap_cmim w=10u l=10u
-xcin vfb2 vss cap_cmim w=41.4u l=41.4u
+xmnl2 nc vbn vss vss sg13_lv_nmos w=1u l=2u
+xmnl3 nc vbn vss vss sg13_lv_nmos w=1u l=2u
+xmc vout vcas nc vss sg13_lv_nmos w=4u l=2u
+* --- divider: C_fb2 7.07u x 7.07u = 75 fF (release step q/C_fb2 0.1 mV,
+* within 1 mV, R5; kT/C at release sqrt(kT*A2/C_fb2) = 1.0 mV);
+* C_in2 29.3u x 29.3u = 1.29 pF: ratio (C_fb2+C_in2)/C_fb2 = 18. Half the
+* first cut's 152 fF / 2.58 pF, for the reset-mode settling above.
+xcfb vfb2 vout cap_cmim w=7.07u l=7.07u
+xcin vfb2 vss cap_cmim w=29.3u l=29.3u
 * --- adaptive element: Ma w=0.15u l=0.4u pFET, gate on vfb2, source, drain
 * and well on vout: its gate-oxide tunnelling conductance (about 0.05 pS at
 * typ, 0.3 pS at fast_hot; weakly temperature dependent) carries the net gate

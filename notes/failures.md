@@ -55,3 +55,51 @@ each block. Figures name the run that made them.
   <= 0.72 mV over the input window.
 - fa_ota at 0.5u/24u nFET and 1u/12u pFET: per-follower sigma about 1.5 mV; nFET to 0.75u/36u;
   a 1.5u/18u pFET then slowed the mirror pole (tau_vavg 1.1 us); 1.25u/15u kept.
+- Second round for an input window of 0.30-0.65 V (wide 9u/0.5u units, a matched pFET diode
+  for the middle legs): it met its targets at typ, but the photoreceptor's second cut moved vrcp
+  to 0.60-0.93 V in the same hour, so the first round's array (designed for 0.55-1.0 V) was kept.
+  Measured on the way: with one-device outer legs of 6u/0.5u, alpha 2.4-3.4 and I_sum -2 to -8 %
+  per 100 mV (DIBL); an nFET holding the middle drain at isum gave +0.7 to +8 %. Only its mirror
+  change was kept: the diode-side pFET switch gated by en_b (the mirror's power-down current at
+  fast_hot from 4 nA to 0.64 nA).
+
+## bias, trim_dac, strongarm, cal_fsm
+
+- NU diode lines against units at V_DS 0.3 V: the lv nFET's current rises about 25 % from V_DS
+  0.3 to 0.6 V, and at fast_hot V_GS(NU, 10 nA) is 56 mV, so a diode is itself near triode.
+  Partial fix: copies cascoded off a two-diode master stack (pFET lines 10.2 / 10.0 / 11.2 nA);
+  the nFET lines are still 12 / 11 / 16 nA (open).
+- vcasn from weak diodes tracked V_T, not U_T. Fix: an NU replica diode over a triode stack of
+  0.15u/10u devices; six gave 164 mV of sink V_DS at fast_hot, seven about 185 mV everywhere.
+- Bias power-down current 8 nA at typ from the gate current of long nFET pull-downs with their
+  gates at vdda (0.5 nA/um2 at typ, 4.4 nA/um2 at fast_hot). Fix: no pull-downs (each line's
+  own diode pulls it down once its feed is cut) and small on-gate areas: 0.13 nA typ, 2.5 nA
+  fast_hot.
+- DAC foot switches at fast_hot: an lv nFET at V_GS = 0 leaks as much as the small bits (bit 0
+  reads 0.46 LSB, DNL 5.2 LSB). Open; proposed fix: steer each bit between iro and vdda.
+- DAC swept by a PWL at 20 us a code: the low bits' long series stacks settle far slower (bit 0
+  read as nothing). Fix: static codes by alterparam, all 256 codes built from the bit currents.
+- DAC I_LSB 70 pA: the cells run at V_DS 0.45 V while the reference diode sits at V_GS. Fix: the
+  reference fed 7.2 nA instead of 8 nA (63.9 pA).
+- NAND SR latch straight on the StrongARM outputs: its input capacitance depends on the last
+  decision (30-100 mV of hysteresis). Fix: two-inverter buffers per side.
+- StrongARM offset 4.2 mV sigma with a 6/1 pair and 1/0.5 latch; 12/1 with a 4/1 latch gives
+  2.7-3.0 mV (open against 2 mV); 2/2 latch nFETs or 0.3/1 buffers made it worse (4.4 mV).
+- The kit's tie cells hold a floating internal node that stalls ngspice's time step. Fix: RTL
+  written so that no constant remains (the first synchroniser flop samples arst_n).
+- The comparator as a B-source of the code pins (instantaneous feedback) stopped the time step.
+  Fix: decisions from a PWL in the FSM-only deck; the channel runs the real StrongARM.
+- The FSM alone on transistors (benches/fsm.sp, now removed): done never rose at typ (a cycle
+  counter jump from 10 to 12 in WAKE) and slow_cold stopped with "timestep too small"; 3-5 min a
+  corner. The channel bench covers cal_fsm on transistors instead (see the channel notes).
+
+## Channel (lead)
+
+- Channel transient with the stdcell FSM: "timestep too small" at a clock edge, on pd0
+  (0.35 ms), on the bias DAC stack (0.63 ms), on en_b (0.17 ms), with method=gear and reltol
+  1e-4 or 1e-3. Trapezoidal integration, slower clock edges and a smaller gmin did not help
+  (trapezoidal and reltol 1e-3 alone stopped earlier). Fix: cshunt = 1 fF on every node with
+  reltol 1e-3 and abstol 1e-14 in the FSM decks.
+- The mc deck's first timing (0.2 ms pulses every 0.4 ms) gave single-sector peaks of 2-18 mV at
+  typ on the nominal sample: the readout's step response takes about 0.5 ms (vout +42 mV 0.3 ms
+  after the step, +87 mV after 0.9 ms). Fix: 0.6 ms pulses every 1.4 ms.
