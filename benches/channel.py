@@ -18,12 +18,16 @@ Figures printed (name = number):
   code, err, done  the trim code at 1.9 ms, err and done levels (0/1)
   baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
   settle_err_mv    |vout at done - the settled baseline|
+  run_min          this run's wall time (both decks), minutes (R10)
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
 """
 import os
 import re
 import subprocess
 import sys
+import time
+
+START = time.time()
 
 ROOT = os.getcwd()
 DIR = os.environ["SIGNOFF_DIR"]
@@ -42,12 +46,18 @@ def deck(name, body, params=""):
         # The stdcell FSM's edges stall gear ("timestep too small" at a clock
         # edge, on pd0, en_b or a code line, 0.17-0.63 ms): 1 fF from every
         # node to ground (cshunt, far below any node's own capacitance) takes
-        # the nodes without capacitance out of the Newton trouble; ngspice's
-        # default reltol with a finer abstol (nA-level branches) keeps it fast.
-        f.write(".option reltol=1e-3 abstol=1e-14 cshunt=1e-15\n")
+        # the nodes without capacitance out of the Newton trouble. reltol
+        # stays at 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr
+        # fell after 8 cycles, not 16), a simulation artefact that 1e-4 and
+        # the Icarus test do not show. abstol 1e-14 for the nA-level branches.
+        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15\n")
         f.write(".include %s\n" % os.path.join(ROOT, "spice", "specring.sp"))
         f.write(open(os.path.join(ROOT, "benches", body)).read())
         f.write(params)
+        # The row's background last, as signoff does for its parameters: the
+        # body's own .param ibg (its default for hand runs) must not win.
+        if os.environ.get("SIGNOFF_IBG"):
+            f.write("\n.param ibg=%s\n" % os.environ["SIGNOFF_IBG"])
         f.write("\n.end\n")
     return path
 
@@ -134,3 +144,4 @@ print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
 print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
 print("settle_err_mv = %.4g" % (abs(vout_at_done - vsettled) * 1e3))
 print("vout_base_v = %.4g" % vbase)
+print("run_min = %.3g" % ((time.time() - START) / 60))

@@ -9,7 +9,7 @@ specring no-bias bench: the channel with ibias = 0 (R8)
 .include benches/channel_circuit.sp
 .include spice/specring.sp
 * The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
-.option reltol=1e-3 abstol=1e-14 cshunt=1e-15
+.option reltol=1e-4 abstol=1e-14 cshunt=1e-15
 
 .control
 save v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

@@ -37,7 +37,7 @@ cout vout 0 1p
 
 .include spice/specring.sp
 * The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
-.option reltol=1e-3 abstol=1e-14 cshunt=1e-15
+.option reltol=1e-4 abstol=1e-14 cshunt=1e-15
 
 .control
 save i(vdda) i(vddd)

@@ -5,8 +5,11 @@ Reads build/signoff/NAME/spec/BENCH/RUN/ as signoff left it: a run's wall time
 is the time from its first written input (run.sp or header.spice) to the last
 write of its log (run.log or command.log). Prints, per bench: runs, the longest
 run and the total, in seconds and CPU-minutes (one ngspice thread a run), and
-the total over all benches. A bench folder with a run whose log is missing is
-an error: a run time that can't be read is never a zero.
+the total over all benches, and the plan's run-time budgets (design review
+R10: no run over 20 minutes, an mc sample within 2 CPU-minutes, all of CI
+within 180 CPU-minutes), each as met or over. A bench folder with a run whose
+log is missing is an error: a run time that can't be read is never a zero.
+An over-budget figure is printed, not failed: it stands in signoff/pending.
 """
 import json
 import os
@@ -47,6 +50,19 @@ print("%-16s %5s %10s %10s %10s" % ("bench", "runs", "longest_s", "total_s", "cp
 for b, n, mx, s in rows:
     print("%-16s %5d %10.1f %10.1f %10.2f" % (b, n, mx, s, s / 60))
 print("%-16s %5s %10s %10.1f %10.2f" % ("all", "", "", total, total / 60))
+longest = max((r[2] for r in rows), default=0.0)
+mc = [r for r in rows if r[0] == "mc"]
+mc_sample = mc[0][2] if mc else None
+print("R10 budget: longest run %.1f min (at most 20): %s"
+      % (longest / 60, "met" if longest <= 1200 else "over"))
+if mc_sample is None:
+    print("R10 budget: no mc runs in this folder")
+    bad = True
+else:
+    print("R10 budget: longest mc sample %.2f CPU-min (at most 2): %s"
+          % (mc_sample / 60, "met" if mc_sample <= 120 else "over"))
+print("R10 budget: all benches %.1f CPU-min (at most 180): %s"
+      % (total / 60, "met" if total <= 10800 else "over"))
 try:
     verdict = json.load(open(report)).get("verdict")
 except (OSError, ValueError):

@@ -63,4 +63,22 @@ not built yet.
 
 ## Design review table
 
-REVIEW_TABLE
+Each finding of the plan's design review (R1 to R13), the bench or test that
+covers it in this first cut, and its status after the run named in Results.
+Cases of the second review are in doc/design_review.rst.
+
+| # | covered by | status |
+|---|---|---|
+| R1 | antibump deck: I_outer at 65 mV against the sech² form and the paper's eq. 1.3 form; channel peak_mv at every corner | REVIEW_R1 |
+| R2 | photoreceptor deck a1_eff beside cap_ratio (pr_a1_eff); readout_loop a2_eff beside cap_ratio2 (ro_a2_eff) | REVIEW_R2 |
+| R3 | antibump deck dcm_pct (ab_cm_share); fa_ota tau_vavg (fa_tau_vavg); mc global_ratio | REVIEW_R3 |
+| R4 | photoreceptor deck wake_us (pr_wake) | REVIEW_R4 |
+| R5 | Icarus test (code stable a cycle before rst_ro falls, done two cycles after); readout_loop release_step_mv (ro_release_step); channel and mc baseline_post_mv (mc_baseline_post) | REVIEW_R5 |
+| R6 | mc global_ratio_neg (printed); channel at 1 nA and 100 pA (the stretch row) | REVIEW_R6 |
+| R7 | flicker deck ripple_mv (flicker_ripple) | REVIEW_R7 |
+| R8 | Icarus test with cmp stuck at 0 and at 1; nobias deck err (nobias_err) | REVIEW_R8 |
+| R9 | mc delta0..7 (mc_delta_sigma); fa_ota deck systematic offset at three inputs (fa_sys_offset*) | REVIEW_R9 |
+| R10 | CI prints each bench's run time and the plan's budgets (scripts/run_times.py); channel run_min (channel_run_time) | REVIEW_R10 |
+| R11 | photoreceptor deck vout_vfb_mv and tau_adapt_s (pr_leak_offset, pr_tau_adapt, pr_tau_adapt_typ); channel settle_err_mv (settle_error) for the readout | REVIEW_R11 |
+| R12 | strongarm deck offset sigma (sa_offset_sigma); mc code_trim and baseline_post_mv | REVIEW_R12 |
+| R13 | photoreceptor deck overshoot in reset mode at 1 nA and 100 pA (pr_overshoot_reset*) | REVIEW_R13 |

@@ -103,3 +103,23 @@ each block. Figures name the run that made them.
 - The mc deck's first timing (0.2 ms pulses every 0.4 ms) gave single-sector peaks of 2-18 mV at
   typ on the nominal sample: the readout's step response takes about 0.5 ms (vout +42 mV 0.3 ms
   after the step, +87 mV after 0.9 ms). Fix: 0.6 ms pulses every 1.4 ms.
+- The channel with the bench clock's 5 ns edges: done rose at 0.55 ms, the FSM raced through its
+  states (and the FSM-only deck showed a counter jump 10 -> 12 in WAKE); 1 ns edges still stopped
+  with "timestep too small". With 0.2 ns edges (a pad buffer's) the sequence ran. Slow clock
+  edges let the flops' master and slave latches both conduct at once: the datasheet states that
+  clk needs sharp edges at the cal_fsm pin.
+- The same channel at reltol 1e-3 (to halve the run time): WAKE lasted 8 cycles instead of 16
+  (rst_pr fell at cycle 9.7) while SETTLE, SAR, HOLD and RELEASE kept their lengths; at reltol
+  1e-4 the sequence matches the RTL (rst_pr at 16.7, rst_ro at 37.7, done at 39.7 cycles). The
+  FSM decks stay at 1e-4 (13 min a channel run at typ) and the row calibration_sequence guards
+  the done time.
+- The SAR with the first readout (C_in2 2.58 pF, 20 nA amplifier): code 31 against 63 from the
+  mc deck's separate trial runs, and vout 76 mV below vref after release. The readout in reset
+  took 62 us to settle to 90 % after a code change, two SAR cycles; the residue was amplified by
+  A2 at release. Fix: readout divider halved and amplifier current doubled (16 us).
+- The channel's 100 pA run printed the 1 nA figures: the deck body's default .param ibg came
+  after the header's. Fix: channel.py writes the row's ibg last, as signoff does.
+- Power-down current at fast_hot 190 nA against 50 nA: 154 nA of it in the bias block's en_b
+  driver, feeding the gate current of the long park and clamp nFETs (gates on en_b = vdda in
+  power-down; about 21 um2 of gate in the receptors and the readout, 4.4 nA/um2 at fast_hot).
+  Open: smaller gate area or pFET parking (signoff/pending).
