@@ -6,7 +6,7 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/specring.toml
 JOBS    ?= $(shell nproc)
-BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias fsm
+BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias
 SIM      = signoff sim $(CONFIG)
 
 .PHONY: typ corners mc blocks logic-tb cal_fsm test pending clean
