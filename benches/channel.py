@@ -50,7 +50,11 @@ def deck(name, body, params=""):
         # stays at 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr
         # fell after 8 cycles, not 16), a simulation artefact that 1e-4 and
         # the Icarus test do not show. abstol 1e-14 for the nA-level branches.
-        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15\n")
+        # itl1 and itl6 (Newton and source-stepping iterations) at 1000: the
+        # whole channel's operating point failed at slow_cold with the
+        # defaults; starting from zero supplies with uic instead stopped at
+        # typ in the supply ramp and left the FSM idle at slow_cold.
+        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000\n")
         f.write(".include %s\n" % os.path.join(ROOT, "spice", "specring.sp"))
         f.write(open(os.path.join(ROOT, "benches", body)).read())
         f.write(params)

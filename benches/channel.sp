@@ -17,7 +17,7 @@
 .control
 save v(vout) v(xdut.vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) i(vdda) i(vddd) i(vhost)
-tran 1u 2.9m 0 5u uic
+tran 1u 2.9m 0 5u
 * Figures for channel.py; the waveforms it needs go to channel.dat.
 wrdata channel.dat v(vout) v(done) v(xdut.vref)
 meas tran t_done when v(done)=0.6 rise=1

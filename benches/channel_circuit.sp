@@ -5,14 +5,10 @@
 * depth, frequency and phase in degrees, all sectors).
 
 * Supplies. vdda from {vdd}, vddd from {vddd}; the host sources ibias from its
-* own rail, so the bias current is counted on its own and added. The supplies
-* ramp up over 10 us from zero and the decks run with uic: the channel powers
-* up in power-down (en = 0 holds every flop in reset), as on the chip. An
-* operating point of the whole channel with the stdcell FSM failed at
-* slow_cold ("timestep too small" at the initial timepoint, on ibias).
-vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vddd})
-vhost vhost 0 pwl(0 0 10u {vdd})
+* own rail, so the bias current is counted on its own and added.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vhost vhost 0 {vdd}
 iibias vhost ibias {ibias_val}
 
 * Host logic: 32.768 kHz clock, en at 0.1 ms, rst_n held high (en low is the

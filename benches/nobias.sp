@@ -9,11 +9,11 @@ specring no-bias bench: the channel with ibias = 0 (R8)
 .include benches/channel_circuit.sp
 .include spice/specring.sp
 * The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
-.option reltol=1e-4 abstol=1e-14 cshunt=1e-15
+.option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
 save v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1u 1.45m 0 5u uic
+tran 1u 1.45m 0 5u
 meas tran dn find v(done) at=1.42m
 meas tran er find v(err) at=1.42m
 let done = dn gt 0.6

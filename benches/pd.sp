@@ -37,7 +37,7 @@ cout vout 0 1p
 
 .include spice/specring.sp
 * The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
-.option reltol=1e-4 abstol=1e-14 cshunt=1e-15
+.option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
 save i(vdda) i(vddd)
