@@ -123,3 +123,9 @@ each block. Figures name the run that made them.
   driver, feeding the gate current of the long park and clamp nFETs (gates on en_b = vdda in
   power-down; about 21 um2 of gate in the receptors and the readout, 4.4 nA/um2 at fast_hot).
   Open: smaller gate area or pFET parking (signoff/pending).
+- The whole channel's operating point failed at slow_cold ("timestep too small" at the initial
+  timepoint, on ibias). Starting from zero supplies ramped over 10 us with uic instead stopped at
+  typ inside the ramp (on ibias, at 2.1 us) and left the FSM idle at slow_cold (done never rose),
+  so it was dropped. Operating-point-only runs at slow_cold: gmin 1e-10 and 200 gmin/source
+  steps failed; itl1 = itl6 = 1000 (more Newton and source-stepping iterations) converged, and
+  the FSM decks use it.
