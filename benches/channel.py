@@ -38,7 +38,7 @@ STIM_T = 2.0e-3    # the step on sector 0 (channel.sp)
 WINDOW_V = 5e-3    # the specification's 5 mV
 
 
-def deck(name, body, params=""):
+def deck(name, body, params="", options=""):
     path = os.path.join(DIR, name)
     with open(path, "w") as f:
         f.write("* specring channel bench, assembled by benches/channel.py\n")
@@ -50,11 +50,12 @@ def deck(name, body, params=""):
         # stays at 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr
         # fell after 8 cycles, not 16), a simulation artefact that 1e-4 and
         # the Icarus test do not show. abstol 1e-14 for the nA-level branches.
-        # itl1 and itl6 (Newton and source-stepping iterations) at 1000: the
-        # whole channel's operating point failed at slow_cold with the
-        # defaults; starting from zero supplies with uic instead stopped at
-        # typ in the supply ramp and left the FSM idle at slow_cold.
-        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000\n")
+        # The transient adds itl1 and itl6 (Newton and source-stepping
+        # iterations) at 1000: the whole channel's operating point failed at
+        # slow_cold with the defaults (starting from zero supplies with uic
+        # instead stopped at typ in the supply ramp); the core's operating
+        # point deck fails with them at typ, so it keeps the defaults.
+        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15%s\n" % options)
         f.write(".include %s\n" % os.path.join(ROOT, "spice", "specring.sp"))
         f.write(open(os.path.join(ROOT, "benches", body)).read())
         f.write(params)
@@ -85,7 +86,7 @@ def raw(text, name, log):
 
 
 tran_log = os.path.join(DIR, "channel_tran.log")
-t = run(deck("channel_tran.sp", "channel.sp"), tran_log)
+t = run(deck("channel_tran.sp", "channel.sp", options=" itl1=1000 itl6=1000"), tran_log)
 t_done = raw(t, "raw_t_done", tran_log)
 done = raw(t, "raw_done", tran_log)
 err = raw(t, "raw_err", tran_log)
@@ -101,8 +102,15 @@ code = sum(b << k for k, b in enumerate(lvl))
 
 op_params = "\n.param " + " ".join("c%d=%d" % (k, b) for k, b in enumerate(lvl)) + "\n"
 op_log = os.path.join(DIR, "channel_op.log")
-o = run(deck("channel_op.sp", "channel_op.sp", op_params), op_log)
-vsettled = raw(o, "raw_vsettled", op_log)
+vsettled = None
+try:
+    o = run(deck("channel_op.sp", "channel_op.sp", op_params), op_log)
+    vsettled = raw(o, "raw_vsettled", op_log)
+except SystemExit as e:
+    # No settled baseline: cal_time_ms and settle_err_mv are left out, so
+    # their rows get no value at this corner and fail; the transient's own
+    # figures stand.
+    print("note: no settled baseline: %s" % e)
 
 # vout and done against time, from the transient's wrdata (time, value pairs).
 rows = []
@@ -122,7 +130,7 @@ if not rows:
 cal_t = None
 ok_since = None
 for tt, vo, dn in rows:
-    if tt >= STIM_T:
+    if tt >= STIM_T or vsettled is None:
         break
     good = dn > vddd / 2 and abs(vo - vsettled) <= WINDOW_V
     if good and ok_since is None:
@@ -133,7 +141,9 @@ cal_t = ok_since
 vout_at_done = min(rows, key=lambda r: abs(r[0] - t_done))[1]
 
 print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
-if cal_t is None:
+if vsettled is None:
+    pass
+elif cal_t is None:
     print("note: vout never settles within 5 mV of the settled baseline before the stimulus")
     print("cal_time_ms = %.4g" % ((STIM_T - EN_T) * 1e3 + 1.0))
 else:
@@ -146,6 +156,7 @@ print("err = %d" % (1 if err > vddd / 2 else 0))
 print("done = %d" % (1 if done > vddd / 2 else 0))
 print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
 print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
-print("settle_err_mv = %.4g" % (abs(vout_at_done - vsettled) * 1e3))
+if vsettled is not None:
+    print("settle_err_mv = %.4g" % (abs(vout_at_done - vsettled) * 1e3))
 print("vout_base_v = %.4g" % vbase)
 print("run_min = %.3g" % ((time.time() - START) / 60))
