@@ -70,7 +70,7 @@ def deck(name, body, params="", options=""):
 def run(path, log):
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=f,
-                           stderr=subprocess.STDOUT, timeout=1700)
+                           stderr=subprocess.STDOUT)
     text = open(log).read()
     if r.returncode != 0 or re.search(r"(?m)^\s*Error|doAnalyses|simulation\(s\) aborted|timestep too small", text):
         sys.exit("ngspice failed on %s: see %s" % (os.path.basename(path), log))

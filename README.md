@@ -28,9 +28,11 @@ pd[0..7] ─► photoreceptor ×8 ─vrcp[k]─► fa_ab_array: fa_ota ×8 ─�
 
 ## Results
 
-Figures from run S1: `make test` on a clean clone on 2026-12-21 (8 cores), the
-circuits of commit b3dbeb5; every figure is of the schematic netlists (the array
-is not drawn yet). A row marked unmet stands in signoff/pending with its reason.
+Figures from run S1: `make test` (the sign-off) on a clean clone of commit
+8e9c4ce on 2026-12-21, 8 cores, with a read-only shared/ beside it and an empty
+HOME; later commits change only documents and the channel driver's time-out.
+Every figure is of the schematic netlists (the array is not drawn yet). A row
+marked unmet stands in signoff/pending with its reason.
 
 | row (specification) | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -39,7 +41,7 @@ is not drawn yet). A row marked unmet stands in signoff/pending with its reason.
 | polarity_symmetry (50 samples, typ) | ≥ 0.4 | nominal 0.85, worst 5.8e-5 | | | unmet (46 of 50 under) |
 | calibration_time | ≤ 2 ms | never within 5 mV (done at 1.23 ms) | never (done 1.26 ms) | never (done 1.29 ms) | unmet |
 | active_current (typ) | ≤ 3 µA | 0.543 | | | met (stretch 1.5 µA met too) |
-| powerdown_current (fast_hot) | ≤ 50 nA | (21 nA) | | 190 | unmet |
+| powerdown_current (fast_hot) | ≤ 50 nA | 21 (a hand run, not S1) | | 190 | unmet |
 | model_agreement | ≤ 20 % | | | | not built (issue 3) |
 | single_sector_peak_100pA (stretch) | ≥ 60 mV | 127.6 | no figure | 184 | slow_cold run's operating point fails |
 
@@ -74,7 +76,7 @@ Project rows of the plan's block budgets (same run):
 | calibration_done / calibration_no_err | done 1 / err 0 | 1 / 0 (code 87) | 1 / 0 (code 117) | 1 / 1 (code 0) | err unmet at fast_hot |
 | calibration_sequence (en to done) | 1.2–1.29 ms | 1.228 | 1.258 | 1.289 | met |
 | settle_error (vout at done against its settled baseline) | ≤ 5 mV | 349 | 626 | 169 | unmet |
-| channel_run_time | ≤ 20 min | 9.8 | 9.5 | 10.6 | met |
+| channel_run_time | ≤ 20 min | 8.6–9.6 (the three corners) | | | met |
 | nobias_err (ibias = 0, typ; R8) | err 1 | 1 | | | met |
 | flicker_ripple (typ; R7) | ≤ 5 mV | 27.3 | | | unmet |
 
@@ -82,8 +84,9 @@ The antibump's outer current at 65 mV is 3.87 / 4.35 / 3.87 nA (typ / slow_cold 
 fast_hot) against 4.02 / 4.30 / 4.24 nA for the sech² form and 8.41 / 8.81 / 8.81 nA
 for the source paper's eq. 1.3 form (R1). Run times of
 each bench, and the plan's run-time budgets (R10), are printed by CI after the
-pending list; in run S1 the longest run is a channel run (about 11 minutes), an
-mc sample takes about 2 CPU-minutes, and CI's own table gives the total.
+pending list; in run S1 the longest run was a channel run (9.9 minutes), the
+longest mc sample 1.7 CPU-minutes, and all benches 134 CPU-minutes (22 minutes of
+wall time on 8 cores).
 
 ## Set-up
 
@@ -133,7 +136,7 @@ Cases of the second review are in doc/design_review.rst.
 | R7 | flicker deck ripple_mv (flicker_ripple) | covered; ripple 27.3 mV unmet (pending); code spread over release phases not built (pending review-R7-phases) |
 | R8 | Icarus test with cmp stuck at 0 and at 1; nobias deck err (nobias_err) | covered; met (Icarus stuck cmp; err = 1 with ibias = 0) |
 | R9 | mc delta0..7 (mc_delta_sigma); fa_ota deck systematic offset at three inputs (fa_sys_offset*) | covered; fa_ota systematic offset met; sigma of delta 18.4 mV unmet (pending) |
-| R10 | CI prints each bench's run time and the plan's budgets (scripts/run_times.py); channel run_min (channel_run_time) | covered; longest run 10.7 min, all benches within the 180 CPU-minute budget (CI prints the table) |
+| R10 | CI prints each bench's run time and the plan's budgets (scripts/run_times.py); channel run_min (channel_run_time) | covered; met in run S1: longest run 9.9 min, mc sample 1.7 CPU-min, all benches 134 CPU-min (CI prints the table) |
 | R11 | photoreceptor deck vout_vfb_mv and tau_adapt_s (pr_leak_offset, pr_tau_adapt, pr_tau_adapt_typ); channel settle_err_mv (settle_error) for the readout | covered; unmet at block level (pending pr_leak_offset, pr_tau_adapt) and in the readout (settle_error, calibration_time) |
 | R12 | strongarm deck offset sigma (sa_offset_sigma); mc code_trim and baseline_post_mv | covered; comparator offset sigma 3.0 mV unmet (pending) |
 | R13 | photoreceptor deck overshoot in reset mode at 1 nA and 100 pA (pr_overshoot_reset*) | covered; met |
