@@ -1,0 +1,1 @@
+xdut out threepole
