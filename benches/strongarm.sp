@@ -1,9 +1,8 @@
-* strongarm bench: input offset by bisection (14 evaluations, +-20 mV down to 2.4 uV; with
-* --samples its spread), decision time at 0.5 mV overdrive beyond the offset, idle supply
-* current in both idle states, and the gate current drawn from the inputs while clk = 1
+strongarm bench: offset, decision time, idle and input currents
+* common mode at vdda - 0.4 V, where the readout's vout and vref sit
 
 .param ibg=1n
-.param vcm=0.75
+.param vcm={vdd-0.4}
 .param vpre=0 vd=0
 .param ta=1u
 vdd vdda 0 {vdd}
@@ -19,9 +18,10 @@ xsa inp inn clk outp outn vdda 0 strongarm
 vdl vddl 0 {vddd}
 xld cmpb outp vddl 0 sg13g2_inv_1
 
-.save v(vdda) v(outp) v(clk) i(vdd) i(vinp) i(vinn)
+.save v(vdda) v(outp) v(outn) v(clk) i(vdd) i(vinp) i(vinn)
 .control
-* --- bisection of the trip point: outp = 1 means vd above the offset
+* offset by bisection
+* 14 evaluations, +-20 mV down to 2.4 uV; outp = 1: vd above the offset
 set s_lo = -20e-3
 set s_hi = 20e-3
 let it = 0
@@ -46,23 +46,30 @@ let vos = ($s_lo + $s_hi)/2
 let offset_mv = vos*1e3
 set s_vos = $&vos
 print offset_mv
-* --- decision time at vos + 0.5 mV, from a decided-low state: a first evaluation 5 mV
-* below the offset sets outp = 0, then precharge, then the timed evaluation at 40 us
-let vdt = vos + 0.5e-3
-let vpt = vos - 5e-3
-set s_vdt = $&vdt
-set s_vpt = $&vpt
-alterparam vd = $s_vdt
-alterparam vpre = $s_vpt
+* decision time
+* 0.5 mV beyond the offset, either sign: the evaluation at 5 us with inp above
+* (outn falls from its precharge 1), the one at 40 us with inp below (outp falls)
+let vdp = vos + 0.5e-3
+let vdn = vos - 0.5e-3
+set s_vdp = $&vdp
+set s_vdn = $&vdn
+alterparam vpre = $s_vdp
+alterparam vd = $s_vdn
 alterparam ta = 40u
 reset
 tran 20n 75u
 meas tran vsup find v(vdda) at=10u
 let vhalf = vsup/2
-meas tran tclk when v(clk)=$&vhalf rise=1 from=39u
-meas tran tout when v(outp)=$&vhalf rise=1 from=39u
-let t_decide_ns = (tout - tclk)*1e9
-* idle currents: decided with clk still high, and precharged (clk = 0)
+meas tran tclk1 when v(clk)=$&vhalf rise=1 from=4u
+meas tran tout1 when v(outn)=$&vhalf fall=1 from=4u
+meas tran tclk2 when v(clk)=$&vhalf rise=1 from=39u
+meas tran tout2 when v(outp)=$&vhalf fall=1 from=39u
+let t_decide_ns = (tout1 - tclk1)*1e9
+if (tout2 - tclk2)*1e9 > t_decide_ns
+  let t_decide_ns = (tout2 - tclk2)*1e9
+end
+* idle currents
+* decided with clk still high, and precharged (clk = 0)
 meas tran ihi avg i(vdd) from=50u to=70u
 meas tran ilo avg i(vdd) from=20u to=34u
 meas tran iga avg i(vinp) from=50u to=70u

@@ -129,3 +129,20 @@ each block. Figures name the run that made them.
   so it was dropped. Operating-point-only runs at slow_cold: gmin 1e-10 and 200 gmin/source
   steps failed; itl1 = itl6 = 1000 (more Newton and source-stepping iterations) converged, and
   the FSM decks use it.
+
+## strongarm (second round, lead)
+
+- nFET input pair 12/1 with a strong tail (two 1/0.5): offset sigma 3.0 mV over 10 samples at typ
+  (limit 2 mV): the pair ran in moderate-strong inversion, so the integration gain ahead of the
+  latch was low and the latch's mismatch reached the input. A weak tail (two 0.3/4) and a 24/1
+  pair brought it to 1.4 mV over 20 samples, but after the decision the losing pair device sat at
+  V_GS = vcm with its channel inverted: 1.2 nA typ and 12.5 nA at fast_hot of gate current drawn
+  from vout and vref while clk_cmp = 1. Fix: a pFET input StrongARM (vcm = vdda - 0.4 V, so the
+  pair runs at V_SG of about 0.4 V in weak inversion and never sees more): gate current 22 pA typ,
+  124 pA fast_hot; offset sigma 0.79 mV over 20 samples at typ.
+- NAND SR latch and buffers on 0.3-0.5 um nFETs: 12-15 nA of vdda current at fast_hot in
+  precharge (the power-down state): the lv nFET leaks about 1 nA at V_GS = 0 with vdda across it
+  at fast_hot almost whatever its length (0.15/0.5 3.3 nA, 0.15/2 3.0 nA, 0.15/10 1.1 nA, a stack
+  of two 0.15/2 1.3 nA; a 0.3/0.5 pFET 0.08 nA). Fix: no SR latch (cal_fsm samples cmp at the
+  edge that ends the evaluation cycle, while the StrongARM still holds its decision), one output
+  inverter a side and a clock inverter, each nFET side a stack of two 0.15/2: 4.6 nA at fast_hot.
