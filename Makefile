@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias
 SIM      = signoff sim $(CONFIG)
 
-.PHONY: typ corners mc blocks logic-tb cal_fsm test pending clean
+.PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean
 
 # The whole channel on transistors at the typical corner (cal_fsm calibrating).
 typ:
@@ -35,9 +35,13 @@ logic-tb:
 cal_fsm:
 	bash scripts/synth_cal_fsm.sh
 
+# Tests of the benches' own measurement code (channel, loop gain, run times).
+tests:
+	python3 -m unittest discover -s tests -p "test_*.py" -v
+
 # The sign-off, then the list of what is not met or not built yet.
 # Ends with signoff's verdict line, after the pending list and the run times.
-test: logic-tb
+test: logic-tb tests
 	@mkdir -p build
 	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.out; \
 	rc=$$?; \

@@ -13,13 +13,15 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 Figures printed (name = number):
   peak_mv          vout peak in 2.0-2.9 ms over its mean in 1.9-2.0 ms
   cal_time_ms      en to the first time at which done = 1 and vout stays within
-                   5 mV of the settled baseline until the stimulus (2.0 ms)
+                   5 mV of the settled baseline until the stimulus (2.0 ms);
+                   left out, with a note, if that never holds (the row fails)
   i_active_ua      vdda + vddd + ibias current, mean over 1.6-2.0 ms (DONE)
   code, err, done  the trim code at 1.9 ms, err and done levels (0/1)
   baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
   settle_err_mv    |vout at done - the settled baseline|
   run_min          this run's wall time (both decks), minutes (R10)
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
+The measurement functions are tested by tests/test_channel.py.
 """
 import os
 import re
@@ -27,49 +29,46 @@ import subprocess
 import sys
 import time
 
-START = time.time()
-
-ROOT = os.getcwd()
-DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-EN_T = 0.1e-3      # en rises (channel.sp)
+EN_T = 0.1e-3      # en rises (channel_circuit.sp)
 STIM_T = 2.0e-3    # the step on sector 0 (channel.sp)
 WINDOW_V = 5e-3    # the specification's 5 mV
 
+# The FSM decks' solver settings, written into every deck:
+# - The stdcell FSM's edges stall gear ("timestep too small" at a clock edge,
+#   on pd0, en_b or a code line): 1 fF from every node to ground (cshunt, far
+#   below any node's own capacitance) takes the nodes without capacitance out
+#   of the Newton trouble.
+# - reltol 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr fell
+#   after 8 cycles, not 16), a simulation artefact that 1e-4 and the Icarus
+#   test do not show. abstol 1e-14 for the nA-level branches.
+# - The transient adds itl1 and itl6 (Newton and source-stepping iterations)
+#   at 1000: the whole channel's operating point failed at slow_cold with the
+#   defaults; the core's operating point deck keeps the defaults.
+OPTIONS = ".option reltol=1e-4 abstol=1e-14 cshunt=1e-15"
 
-def deck(name, body, params="", options=""):
-    path = os.path.join(DIR, name)
+
+def deck(rdir, root, header, netlist, name, body, params="", options=""):
+    """Write one deck into the run folder: header, cells, the top level, the
+    body, then the row's parameters last (as signoff does), so that the
+    body's own defaults for hand runs do not win."""
+    path = os.path.join(rdir, name)
     with open(path, "w") as f:
         f.write("* specring channel bench, assembled by benches/channel.py\n")
-        f.write(".include %s\n.include %s\n" % (HEADER, NETLIST))
-        # The stdcell FSM's edges stall gear ("timestep too small" at a clock
-        # edge, on pd0, en_b or a code line, 0.17-0.63 ms): 1 fF from every
-        # node to ground (cshunt, far below any node's own capacitance) takes
-        # the nodes without capacitance out of the Newton trouble. reltol
-        # stays at 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr
-        # fell after 8 cycles, not 16), a simulation artefact that 1e-4 and
-        # the Icarus test do not show. abstol 1e-14 for the nA-level branches.
-        # The transient adds itl1 and itl6 (Newton and source-stepping
-        # iterations) at 1000: the whole channel's operating point failed at
-        # slow_cold with the defaults (starting from zero supplies with uic
-        # instead stopped at typ in the supply ramp); the core's operating
-        # point deck fails with them at typ, so it keeps the defaults.
-        f.write(".option reltol=1e-4 abstol=1e-14 cshunt=1e-15%s\n" % options)
-        f.write(".include %s\n" % os.path.join(ROOT, "spice", "specring.sp"))
-        f.write(open(os.path.join(ROOT, "benches", body)).read())
+        f.write(".include %s\n.include %s\n" % (header, netlist))
+        f.write(OPTIONS + options + "\n")
+        f.write(".include %s\n" % os.path.join(root, "spice", "specring.sp"))
+        f.write(open(os.path.join(root, "benches", body)).read())
         f.write(params)
-        # The row's background last, as signoff does for its parameters: the
-        # body's own .param ibg (its default for hand runs) must not win.
-        if os.environ.get("SIGNOFF_IBG"):
-            f.write("\n.param ibg=%s\n" % os.environ["SIGNOFF_IBG"])
+        for name in ("ibg", "tclk_edge"):
+            if os.environ.get("SIGNOFF_" + name.upper()):
+                f.write("\n.param %s=%s\n" % (name, os.environ["SIGNOFF_" + name.upper()]))
         f.write("\n.end\n")
     return path
 
 
-def run(path, log):
+def run(rdir, path, log):
     with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=f,
+        r = subprocess.run(["ngspice", "-b", path], cwd=rdir, stdout=f,
                            stderr=subprocess.STDOUT)
     text = open(log).read()
     if r.returncode != 0 or re.search(r"(?m)^\s*Error|doAnalyses|simulation\(s\) aborted|timestep too small", text):
@@ -78,85 +77,116 @@ def run(path, log):
 
 
 def raw(text, name, log):
+    """The last 'name = v1 v2 ...' line of a log: one float or a list."""
     m = re.findall(r"(?m)^%s = (.+)$" % name, text)
     if not m:
         sys.exit("no %s in %s" % (name, log))
-    vals = [float(v) for v in m[-1].split()]
+    try:
+        vals = [float(v) for v in m[-1].split()]
+    except ValueError:
+        sys.exit("unparsed %s in %s: %r" % (name, log, m[-1]))
     return vals if len(vals) > 1 else vals[0]
 
 
-tran_log = os.path.join(DIR, "channel_tran.log")
-t = run(deck("channel_tran.sp", "channel.sp", options=" itl1=1000 itl6=1000"), tran_log)
-t_done = raw(t, "raw_t_done", tran_log)
-done = raw(t, "raw_done", tran_log)
-err = raw(t, "raw_err", tran_log)
-bits = raw(t, "raw_bits", tran_log)
-vbase = raw(t, "raw_vbase", tran_log)
-vrefbase = raw(t, "raw_vrefbase", tran_log)
-vpeak = raw(t, "raw_vpeak", tran_log)
-ia, idd, ih = raw(t, "raw_currents", tran_log)
-
-vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-lvl = [1 if b > vddd / 2 else 0 for b in bits]
-code = sum(b << k for k, b in enumerate(lvl))
-
-op_params = "\n.param " + " ".join("c%d=%d" % (k, b) for k, b in enumerate(lvl)) + "\n"
-op_log = os.path.join(DIR, "channel_op.log")
-vsettled = None
-try:
-    o = run(deck("channel_op.sp", "channel_op.sp", op_params), op_log)
-    vsettled = raw(o, "raw_vsettled", op_log)
-except SystemExit as e:
-    # No settled baseline: cal_time_ms and settle_err_mv are left out, so
-    # their rows get no value at this corner and fail; the transient's own
-    # figures stand.
-    print("note: no settled baseline: %s" % e)
-
-# vout and done against time, from the transient's wrdata (time, value pairs).
-rows = []
-for line in open(os.path.join(DIR, "channel.dat")):
-    f = line.split()
-    if len(f) >= 4:
+def read_dat(path):
+    """(t, vout, done) rows of the transient's wrdata file (columns t, vout,
+    t, done, t, vref). A missing, empty or garbled file exits non-zero."""
+    rows = []
+    for line in open(path):
+        f = line.split()
+        if not f:
+            continue
+        if len(f) != 6:
+            sys.exit("unparsed line in %s: %r" % (path, line))
         try:
             rows.append((float(f[0]), float(f[1]), float(f[3])))
         except ValueError:
-            sys.exit("unparsed line in channel.dat: %r" % line)
-if not rows:
-    sys.exit("channel.dat is empty")
+            sys.exit("unparsed line in %s: %r" % (path, line))
+    if not rows:
+        sys.exit("%s is empty" % path)
+    return rows
 
-# cal_time: first t after en with done = 1 and |vout - settled| <= 5 mV from
-# then on until the stimulus. If it never holds, the figure is the time left
-# before the stimulus plus one, so the row fails visibly.
-cal_t = None
-ok_since = None
-for tt, vo, dn in rows:
-    if tt >= STIM_T or vsettled is None:
-        break
-    good = dn > vddd / 2 and abs(vo - vsettled) <= WINDOW_V
-    if good and ok_since is None:
-        ok_since = tt
-    elif not good:
-        ok_since = None
-cal_t = ok_since
-vout_at_done = min(rows, key=lambda r: abs(r[0] - t_done))[1]
 
-print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
-if vsettled is None:
-    pass
-elif cal_t is None:
-    print("note: vout never settles within 5 mV of the settled baseline before the stimulus")
-    print("cal_time_ms = %.4g" % ((STIM_T - EN_T) * 1e3 + 1.0))
-else:
-    print("cal_time_ms = %.4g" % ((cal_t - EN_T) * 1e3))
-print("i_active_ua = %.4g" % (-(ia + idd + ih) * 1e6))
-print("i_vdda_ua = %.4g" % (-ia * 1e6))
-print("i_vddd_ua = %.4g" % (-idd * 1e6))
-print("code = %d" % code)
-print("err = %d" % (1 if err > vddd / 2 else 0))
-print("done = %d" % (1 if done > vddd / 2 else 0))
-print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
-print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
-if vsettled is not None:
-    print("settle_err_mv = %.4g" % (abs(vout_at_done - vsettled) * 1e3))
-print("vout_base_v = %.4g" % vbase)
-print("run_min = %.3g" % ((time.time() - START) / 60))
+def cal_time(rows, vsettled, vhalf, t_stim=STIM_T, window=WINDOW_V):
+    """The first time from which done = 1 and |vout - vsettled| <= window
+    hold at every sample until t_stim; None if that never happens."""
+    since = None
+    for t, vo, dn in rows:
+        if t >= t_stim:
+            break
+        good = dn > vhalf and abs(vo - vsettled) <= window
+        if good and since is None:
+            since = t
+        elif not good:
+            since = None
+    return since
+
+
+def value_at(rows, t):
+    """vout at the sample nearest to t."""
+    return min(rows, key=lambda r: abs(r[0] - t))[1]
+
+
+def code_of(bits, vhalf):
+    """The trim code from its bit levels, bit 0 first."""
+    return sum((1 if b > vhalf else 0) << k for k, b in enumerate(bits))
+
+
+def main():
+    start = time.time()
+    root = os.getcwd()
+    rdir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vhalf = float(os.environ["SIGNOFF_VDDD"]) / 2
+
+    tran_log = os.path.join(rdir, "channel_tran.log")
+    t = run(rdir, deck(rdir, root, header, netlist, "channel_tran.sp", "channel.sp",
+                       options=" itl1=1000 itl6=1000"), tran_log)
+    t_done = raw(t, "raw_t_done", tran_log)
+    done = raw(t, "raw_done", tran_log)
+    err = raw(t, "raw_err", tran_log)
+    bits = raw(t, "raw_bits", tran_log)
+    vbase = raw(t, "raw_vbase", tran_log)
+    vrefbase = raw(t, "raw_vrefbase", tran_log)
+    vpeak = raw(t, "raw_vpeak", tran_log)
+    ia, idd, ih = raw(t, "raw_currents", tran_log)
+    code = code_of(bits, vhalf)
+
+    op_params = "\n.param " + " ".join("c%d=%d" % (k, (code >> k) & 1) for k in range(8)) + "\n"
+    op_log = os.path.join(rdir, "channel_op.log")
+    vsettled = None
+    try:
+        o = run(rdir, deck(rdir, root, header, netlist, "channel_op.sp", "channel_op.sp", op_params), op_log)
+        vsettled = raw(o, "raw_vsettled", op_log)
+    except SystemExit as e:
+        # No settled baseline: cal_time_ms and settle_err_mv are left out, so
+        # their rows get no value at this corner and fail; the transient's own
+        # figures stand.
+        print("note: no settled baseline: %s" % e)
+
+    rows = read_dat(os.path.join(rdir, "channel.dat"))
+    print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
+    if vsettled is not None:
+        ct = cal_time(rows, vsettled, vhalf)
+        if ct is None:
+            print("note: vout never stays within 5 mV of the settled baseline before the "
+                  "stimulus at %.1f ms: cal_time_ms is left out" % (STIM_T * 1e3))
+        else:
+            print("cal_time_ms = %.4g" % ((ct - EN_T) * 1e3))
+        print("settle_err_mv = %.4g" % (abs(value_at(rows, t_done) - vsettled) * 1e3))
+        print("vout_settled_v = %.4g" % vsettled)
+    print("i_active_ua = %.4g" % (-(ia + idd + ih) * 1e6))
+    print("i_vdda_ua = %.4g" % (-ia * 1e6))
+    print("i_vddd_ua = %.4g" % (-idd * 1e6))
+    print("code = %d" % code)
+    print("err = %d" % (1 if err > vhalf else 0))
+    print("done = %d" % (1 if done > vhalf else 0))
+    print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
+    print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
+    print("vout_base_v = %.4g" % vbase)
+    print("run_min = %.3g" % ((time.time() - start) / 60))
+
+
+if __name__ == "__main__":
+    main()

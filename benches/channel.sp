@@ -10,6 +10,8 @@
 * 5 mV of it, and the readout's response to the step has settled 0.9 ms on.
 .param ibg=1n
 .param ibias_val=20n
+* host clock edges, driven through 1 kOhm (the clock input's stated range: 2-10 ns)
+.param tclk_edge=2n
 .param step=0.1 tstep0=2.0m
 .param fd=0 ff=100 fph=0
 .include benches/channel_circuit.sp

@@ -13,7 +13,8 @@ iibias vhost ibias {ibias_val}
 
 * Host logic: 32.768 kHz clock, en at 0.1 ms, rst_n held high (en low is the
 * power-down and reset of the FSM before 0.1 ms).
-vclk clk 0 pulse(0 {vddd} 15.26u 0.2n 0.2n 15.2588u 30.518u)
+vclk clks 0 pulse(0 {vddd} 15.26u {tclk_edge} {tclk_edge} {15.2588u-tclk_edge} 30.518u)
+rclk clks clk 1k
 ven en 0 pwl(0 0 0.1m 0 0.10001m {vddd})
 vrstn rst_n 0 {vddd}
 

@@ -4,6 +4,8 @@ specring no-bias bench: the channel with ibias = 0 (R8)
 * 42 cycles after en, at 1.38 ms).
 .param ibg=1n
 .param ibias_val=0
+* host clock edges, driven through 1 kOhm (the clock input's stated range: 2-10 ns)
+.param tclk_edge=2n
 .param step=0 tstep0=30m
 .param fd=0 ff=100 fph=0
 .include benches/channel_circuit.sp

@@ -5,12 +5,15 @@ specring power-down bench: analog supply current with en = 0, photocurrents off
 * 0.2-0.4 ms of a 0.4 ms transient (a failed operating point would leave latches
 * metastable, so it is not taken from an op).
 .param ibg=0
+* host clock edges, driven through 1 kOhm (the clock input's stated range: 2-10 ns)
+.param tclk_edge=2n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vhost vhost 0 {vdd}
 iibias vhost ibias 20n
-vclk clk 0 pulse(0 {vddd} 15.26u 0.2n 0.2n 15.2588u 30.518u)
+vclk clks 0 pulse(0 {vddd} 15.26u {tclk_edge} {tclk_edge} {15.2588u-tclk_edge} 30.518u)
+rclk clks clk 1k
 ven en 0 0
 vrstn rst_n 0 {vddd}
 

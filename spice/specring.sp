@@ -62,6 +62,10 @@ xcmp vout vref clk_cmp cmp cmpn vdda vss strongarm
 + vout done err code0 code1 code2 code3 code4 code5 code6 code7
 xcore vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
 + clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp specring_core
-xfsm clk rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5
+* Clock buffer (stdcell, on vddd): the host's clk may have slow edges (the
+* datasheet's clock input: 2-10 ns edges); the FSM's flops need a sharp one
+* (a 5 ns edge exceeds the library's maximum transition). buf_4: 25 clock pins.
+xclkbuf clk_i clk vddd vss sg13g2_buf_4
+xfsm clk_i rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5
 + code6 code7 done err vddd vss cal_fsm
 .ends specring

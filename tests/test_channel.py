@@ -1,0 +1,118 @@
+"""Tests of the channel bench's measurement code (benches/channel.py) on
+waveforms with a known answer (design review R22)."""
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import channel  # noqa: E402
+
+VH = 0.6          # vddd / 2 at typ
+VS = 0.700        # the settled baseline
+DT = 1e-6
+
+
+def waveform(t_done=1.35e-3, v0=0.760, tau=40e-6, t_end=2.1e-3, glitch=None, done_lvl=1.2):
+    """vout settling exponentially from v0 to VS after t_done; done rises at
+    t_done. glitch = (t, dv, width) adds a pulse."""
+    rows = []
+    n = int(round(t_end / DT))
+    for k in range(n + 1):
+        t = k * DT
+        vo = v0 if t < t_done else VS + (v0 - VS) * math.exp(-(t - t_done) / tau)
+        if glitch and glitch[0] <= t < glitch[0] + glitch[2]:
+            vo += glitch[1]
+        rows.append((t, vo, done_lvl if t >= t_done else 0.0))
+    return rows
+
+
+def expected(t_done=1.35e-3, v0=0.760, tau=40e-6, window=5e-3):
+    return t_done + tau * math.log(abs(v0 - VS) / window)
+
+
+class CalTime(unittest.TestCase):
+    def test_known_settling(self):
+        ct = channel.cal_time(waveform(), VS, VH)
+        self.assertAlmostEqual(ct, expected(), delta=2 * DT)
+
+    def test_window_factor_of_two_moves_it(self):
+        a = channel.cal_time(waveform(), VS, VH, window=5e-3)
+        b = channel.cal_time(waveform(), VS, VH, window=2.5e-3)
+        self.assertAlmostEqual(b - a, 40e-6 * math.log(2), delta=2 * DT)
+
+    def test_settling_from_below(self):
+        ct = channel.cal_time(waveform(v0=0.640), VS, VH)
+        self.assertAlmostEqual(ct, expected(v0=0.640), delta=2 * DT)
+
+    def test_vout_settled_before_done_counts_from_done(self):
+        rows = waveform(v0=VS + 1e-3)
+        self.assertAlmostEqual(channel.cal_time(rows, VS, VH), 1.35e-3, delta=2 * DT)
+
+    def test_done_low_never_counts(self):
+        rows = waveform(done_lvl=0.0)
+        self.assertIsNone(channel.cal_time(rows, VS, VH))
+
+    def test_a_later_excursion_restarts_it(self):
+        rows = waveform(glitch=(1.8e-3, 8e-3, 20e-6))
+        self.assertAlmostEqual(channel.cal_time(rows, VS, VH), 1.82e-3, delta=2 * DT)
+
+    def test_an_excursion_after_the_stimulus_is_ignored(self):
+        rows = waveform(glitch=(2.05e-3, 8e-3, 20e-6))
+        self.assertAlmostEqual(channel.cal_time(rows, VS, VH), expected(), delta=2 * DT)
+
+    def test_never_settles(self):
+        rows = waveform(tau=5e-3)
+        self.assertIsNone(channel.cal_time(rows, VS, VH))
+
+
+class Others(unittest.TestCase):
+    def test_value_at_done(self):
+        rows = waveform()
+        self.assertAlmostEqual(channel.value_at(rows, 1.35e-3), VS + 0.060, delta=1e-4)
+        self.assertAlmostEqual(channel.value_at(rows, 1.35e-3 + 40e-6), VS + 0.060 / math.e, delta=2e-4)
+
+    def test_code_bit_order(self):
+        self.assertEqual(channel.code_of([1.2, 0, 0, 0, 0, 0, 0, 0], VH), 1)
+        self.assertEqual(channel.code_of([0, 0, 0, 0, 0, 0, 0, 1.2], VH), 128)
+        self.assertEqual(channel.code_of([1.2, 1.2, 1.2, 0, 1.2, 0, 1.2, 0], VH), 87)
+
+    def test_raw_parses_last_line(self):
+        text = "raw_x = 1\nraw_x = 2 3\n"
+        self.assertEqual(channel.raw(text, "raw_x", "log"), [2.0, 3.0])
+        with self.assertRaises(SystemExit):
+            channel.raw("nothing\n", "raw_x", "log")
+        with self.assertRaises(SystemExit):
+            channel.raw("raw_x = 1 two\n", "raw_x", "log")
+
+
+class ReadDat(unittest.TestCase):
+    def write(self, text):
+        f = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        f.write(text)
+        f.close()
+        return f.name
+
+    def test_good(self):
+        p = self.write(" 0.0 0.7 0.0 0.0 0.0 0.69\n 1e-6 0.71 1e-6 1.2 1e-6 0.69\n")
+        self.assertEqual(channel.read_dat(p), [(0.0, 0.7, 0.0), (1e-6, 0.71, 1.2)])
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(SystemExit):
+            channel.read_dat(self.write(" 0.0 0.7 0.0 0.0 0.0 0.69\n 1e-6 0.71 1e-6\n"))
+        with self.assertRaises(SystemExit):
+            channel.read_dat(self.write(" 0.0 0.7 0.0 nan? 0.0 0.69\n"))
+
+    def test_empty_fails(self):
+        with self.assertRaises(SystemExit):
+            channel.read_dat(self.write(""))
+
+    def test_missing_fails(self):
+        with self.assertRaises(OSError):
+            channel.read_dat("/nonexistent/channel.dat")
+
+
+if __name__ == "__main__":
+    unittest.main()
