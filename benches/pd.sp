@@ -1,9 +1,8 @@
-specring power-down bench: analog supply current with en = 0, photocurrents off
-* The whole channel (cal_fsm on transistors, on vddd) held in power-down with the
-* host clock running; ibias is still sourced by the host from its own rail and
-* is not analog supply current. The figure is the mean vdda current over
-* 0.2-0.4 ms of a 0.4 ms transient (a failed operating point would leave latches
-* metastable, so it is not taken from an op).
+specring power-down bench: supply currents with en = 0, photocurrents off
+* The whole channel held in power-down with the host clock running: vdda (the
+* specification's row), vddd, and ibias (sourced by the host from its own rail)
+* apart; means over 0.2-0.4 ms of a transient (a failed operating point would
+* leave latches metastable).
 .param ibg=0
 * host clock edges, driven through 1 kOhm (the clock input's stated range: 2-10 ns)
 .param tclk_edge=2n
@@ -43,13 +42,16 @@ cout vout 0 1p
 .option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
-save i(vdda) i(vddd)
+save i(vdda) i(vddd) i(vhost)
 tran 1u 0.4m 0 10u
 meas tran ia avg i(vdda) from=0.2m to=0.4m
 meas tran id avg i(vddd) from=0.2m to=0.4m
+meas tran ih avg i(vhost) from=0.2m to=0.4m
 let i_pd_na = -ia*1e9
 let i_pd_vddd_na = -id*1e9
+let i_pd_ibias_na = -ih*1e9
 print i_pd_na
 print i_pd_vddd_na
+print i_pd_ibias_na
 .endc
 .end
