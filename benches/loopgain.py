@@ -11,8 +11,18 @@ LOOPFILE (TOML) names one feedback loop:
   node     the node broken inside the subckt
   driver   instance terminals that form the driving side of the break:
            "xm1" (every terminal of xm1 on the node) or "xm1:d" (d, g, s or b
-           of a four-terminal device; or a 1-based position)
+           of a four-terminal device; or a 1-based position); "*:d" and "*:s"
+           take that terminal of every device on the node
+  flatten  true: inline the cell's instances of subckts defined in the same
+           netlist first, so that a schematic and a flat extracted netlist of
+           the cell break alike
   fixture  a deck body (sources, bias, one or more instances), reading .params
+  instance the instance of the cell whose probe is read (default xdut; a
+           nested one as xdut.xfa0); every instance of the cell carries a
+           probe, all driven alike, so identical instances in parallel give
+           the loop gain of their common mode
+  outside  the node's name in the deck, where it is a port of a nested
+           instance (default: found from the fixture's instance line)
   fmin, fmax, points   the .ac sweep (default 1e-3, 1e9, 20 a decade)
   [mode.NAME] params = {...}   one operating point a mode; the figures are
            NAME_pm_deg, NAME_gm_db, NAME_fu_hz and NAME_t0_db
@@ -65,14 +75,76 @@ def inline_includes(path):
     return out
 
 
+def subckts(lines):
+    """{name: (ports, body lines)} of the subckts in lines."""
+    out, cur = {}, None
+    for line in lines:
+        t = line.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1].lower()
+            out[cur] = ([x for x in t[2:] if "=" not in x], [])
+        elif t and t[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(line)
+    return out
+
+
+def flatten(lines, cell):
+    """lines with subckt `cell` flattened: every instance of a subckt that the
+    same lines define is inlined, its inner nodes and devices prefixed by the
+    instance's name (xa_n), so that every device of the cell stands in it."""
+    defs = subckts(lines)
+
+    def expand(body, prefix, nodemap):
+        out = []
+        for line in body:
+            t = line.split()
+            if not t or t[0].startswith("*"):
+                continue
+            last = max(i for i, x in enumerate(t) if "=" not in x)
+            name, nodes, model = t[0], t[1:last], t[last].lower()
+            mapped = [nodemap.get(n, prefix + n if prefix else n) for n in nodes]
+            if name.lower().startswith("x") and model in defs:
+                ports, sub = defs[model]
+                if len(ports) != len(mapped):
+                    sys.exit("loopgain: %s has %d nodes, %s %d ports" % (name, len(mapped), model, len(ports)))
+                inner = prefix + name + "_"
+                out.extend(expand(sub, inner, dict(zip(ports, mapped))))
+            else:
+                out.append(" ".join([prefix + name] + mapped + t[last:]))
+        return out
+
+    if cell.lower() not in defs:
+        sys.exit("loopgain: no subckt %s" % cell)
+    ports, body = defs[cell.lower()]
+    flat = expand(body, "", {p: p for p in ports})
+    out, inside = [], False
+    for line in lines:
+        t = line.split()
+        if t and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            inside = True
+            out.append(line)
+            out.extend(flat)
+            continue
+        if inside and t and t[0].lower() == ".ends":
+            inside = False
+        if not inside:
+            out.append(line)
+    return out
+
+
 def split_node(lines, cell, node, driver):
     """Return lines with subckt `cell` rewritten: the driver terminals on
     `node` moved to node__lg, and the probe added. Fails if the subckt, a
     driver instance or its terminal on the node is missing."""
-    want = {}
+    want, wild = {}, []
     for d in driver:
         name, _, term = d.partition(":")
-        want[name.lower()] = term
+        if name == "*":
+            wild.append(TERMINALS.get(term) or int(term))
+        else:
+            want[name.lower()] = term
     out, inside, found, seen = [], False, False, set()
     for line in lines:
         t = line.split()
@@ -84,6 +156,16 @@ def split_node(lines, cell, node, driver):
             continue
         if inside and t and t[0].lower() == ".ends":
             inside = False
+        if inside and t and wild and t[0][:1].lower() in "xm":
+            last = max(i for i, x in enumerate(t) if "=" not in x)
+            hit = False
+            for pos in wild:
+                if pos < last and t[pos].lower() == node.lower():
+                    t[pos] = node + "__lg"
+                    hit = True
+            if hit:
+                seen.add("*")
+                line = " ".join(t)
         if inside and t and t[0].lower() in want:
             term = want[t[0].lower()]
             # nodes run up to the last token without '=' (the model or subckt name)
@@ -105,6 +187,8 @@ def split_node(lines, cell, node, driver):
     if not found:
         sys.exit("loopgain: no subckt %s" % cell)
     missing = set(want) - seen
+    if wild and "*" not in seen:
+        missing.add("any device with a %s terminal on %s" % (" or ".join(str(w) for w in wild), node))
     if missing:
         sys.exit("loopgain: no instance %s in %s" % (", ".join(sorted(missing)), cell))
     return out
@@ -184,6 +268,8 @@ def main():
         lines = joined_lines(open(os.environ["SIGNOFF_NETLIST"]).read())
     else:
         lines = inline_includes(src)
+    if loop.get("flatten"):
+        lines = flatten(lines, cell)
     cells = split_node(lines, cell, node, loop["driver"])
     fixture = open(loop["fixture"]).read()
     fmin, fmax = loop.get("fmin", 1e-3), loop.get("fmax", 1e9)
@@ -191,10 +277,13 @@ def main():
     probe = loop.get("instance", "xdut")
     drv = "%s.%s__lg" % (probe, node)
     nod = "%s.%s" % (probe, node)
+    if "outside" in loop:
+        # a port of a nested instance: the deck names the node itself
+        nod = loop["outside"]
     ports = next(l.split()[2:] for l in cells
                  if l.split()[:2] and l.split()[0].lower() == ".subckt" and l.split()[1].lower() == cell.lower())
     ports = [p for p in ports if "=" not in p]
-    if node.lower() in [p.lower() for p in ports]:
+    if "outside" not in loop and node.lower() in [p.lower() for p in ports]:
         # a port: the node is named from outside, by the fixture's instance
         inst = [l.split() for l in joined_lines(fixture) if l.split()[:1] and l.split()[0].lower() == probe.lower()]
         if len(inst) != 1:

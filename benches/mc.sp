@@ -10,9 +10,10 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 * a last run at the final code through the readout's release.
 * Figures: global_ratio (all-eight +10 % peak over the smallest single-sector
 * +10 % peak), global_ratio_neg (the same for -10 %), pm_ratio (worst sector's
-* smaller over larger of its +10 % and -10 % peaks), delta0..7 (vrcp_k - vavg at
-* rest, mV), baseline_pre_mv (vout - vref in reset at 8'h80), code_trim,
-* baseline_post_mv (vout - vref after the release at the trimmed code).
+* smaller over larger of its +10 % and -10 % peaks), delta_rst0..7 and
+* delta0..7 (vrcp_k - vavg in reset and at rest, mV), baseline_pre_mv (vout -
+* vref in reset at 8'h80), code_trim, baseline_post_mv (vout - vref after the
+* release at the trimmed code).
 .param ibg=1n
 .param stim=1
 .param tcyc=30.518u
@@ -122,9 +123,17 @@ meas tran vo_rst avg v(vout) from=$&tb1 to=$&tb2
 meas tran vr_rst avg v(vref) from=$&tb1 to=$&tb2
 let baseline_pre_mv = (vo_rst - vr_rst)*1e3
 
-* rest offsets of each sector against the mean
+* sector offsets against the mean
+* in reset (just before the rst_pr fall) and at rest before the stimulus
+let trpr = ten + 18*tcyc
+let tr1 = trpr - 60e-6
+let tr2 = trpr - 10e-6
 let k = 0
 dowhile k < 8
+  meas tran dr avg v(xdut.vrcp$&k) from=$&tr1 to=$&tr2
+  meas tran da avg v(xdut.vavg) from=$&tr1 to=$&tr2
+  let dmv = (dr - da)*1e3
+  echo "delta_rst$&k = $&dmv"
   meas tran dr avg v(xdut.vrcp$&k) from=$&tq1 to=$&tq2
   meas tran da avg v(xdut.vavg) from=$&tq1 to=$&tq2
   let dmv = (dr - da)*1e3

@@ -1,19 +1,9 @@
-* specring: one ring of a boundary-crossing vision channel (IHP SG13G2)
-* Top level. Not a signoff cell: the decks include it, and signoff supplies the
-* leaf blocks (photoreceptor, fa_ab_array, mirror, readout, trim_dac, strongarm,
-* bias, cal_fsm) from their own files.
-*
-* specring_core: the analog channel without the calibration FSM; its reset,
-*   comparator clock and trim code are pins (the mc bench drives them on the
-*   FSM's timing).
-* specring: the channel with cal_fsm, pins as in the architecture's pin table.
-
-* ---------------------------------------------------------------------------
-* Analog core
-* pins: supplies, bias input, enable, the eight photodiode cathodes, the
-* readout output and its replica, the FSM-side controls and the comparator out.
 .subckt specring_core vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + vout vref rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp
+* The analog channel without the calibration FSM: its resets, comparator
+* clock and trim code are pins (the mc bench drives them on the FSM's timing).
+* Not a signoff cell: the decks include this file, and signoff supplies the leaf
+* blocks from their own files.
 
 * Bias: every bias line from the ibias pin (20 nA); en = 0 parks every line.
 xbias ibias en en_b vbn_fa vbn_ab vbn_ro vcasn vbp_pr vbp_ro vbn_dac vbp_dac vdda vss bias
@@ -21,10 +11,10 @@ xbias ibias en en_b vbn_fa vbn_ab vbn_ro vcasn vbp_pr vbp_ro vbn_dac vbp_dac vdd
 * Reset complements for the transmission-gate switches, on vdda. Minimum
 * inverters: they drive only switch gates (a few fF); delay is irrelevant at
 * the FSM's 30.5 us cycle.
-xirp_p rst_pr_b rst_pr vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xirp_n rst_pr_b rst_pr vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xirr_p rst_ro_b rst_ro vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xirr_n rst_ro_b rst_ro vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xirp_p rst_pr_b rst_pr vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xirp_n rst_pr_b rst_pr vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xirr_p rst_ro_b rst_ro vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xirr_n rst_ro_b rst_ro vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Eight adaptive log photoreceptors, one per sector.
 xpr0 pd0 vrcp0 rst_pr rst_pr_b en en_b vbp_pr vcasn vdda vss photoreceptor
@@ -55,17 +45,19 @@ xro iro vout vref rst_ro rst_ro_b en en_b vbp_ro vcasn vbn_ro vdda vss readout
 xcmp vout vref clk_cmp cmp cmpn vdda vss strongarm
 .ends specring_core
 
-* ---------------------------------------------------------------------------
-* The channel with its calibration FSM (on vddd). Pin order as the
-* architecture's pin table.
+
 .subckt specring vdda vss vddd ibias clk en rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + vout done err code0 code1 code2 code3 code4 code5 code6 code7
+* specring: the channel with its calibration FSM on vddd, pins as the README's
+* pin table.
 xcore vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
 + clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp specring_core
 * Clock buffer (stdcell, on vddd): the host's clk may have slow edges (the
 * datasheet's clock input: 2-10 ns edges); the FSM's flops need a sharp one
 * (a 5 ns edge exceeds the library's maximum transition). buf_4: 25 clock pins.
 xclkbuf clk_i clk vddd vss sg13g2_buf_4
+* wire load on the clock input: about 150 um from the pin at 0.1 fF/um, an estimate
+cwclk clk vss 15f
 xfsm clk_i rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5
 + code6 code7 done err vddd vss cal_fsm
 .ends specring
