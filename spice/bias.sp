@@ -1,164 +1,150 @@
-* bias -- specring bias block: every bias line of the channel from the ibias pin.
-*
-* Interface (architecture, "Blocks"; common bias interface):
-*   ibias   20 nA sourced in by the host, into a diode-connected nFET stack to vss;
-*           kept in power-down.
-*   vbn_fa, vbn_ab, vbn_ro  nFET gate lines: a unit NU (sg13_lv_nmos w=1u l=2u, source at
-*           vss) sinks about 10 nA.
-*   vcasn   nFET cascode gate: an NU cascode over an NU sink holds the sink's V_DS at
-*           about 170 mV (PTAT, >= 4 U_T + 50 mV) at every corner.
-*   vbp_pr, vbp_ro  pFET gate lines: a unit PU (sg13_lv_pmos w=1u l=2u, source at vdda)
-*           sources 10 nA.
-*   vbp_dac the trim DAC's pFET line; it is also this block's pFET hub: a PU on it
-*           sources 10 nA, the DAC's offset source (w=0.8u) 8 nA.
-*   vbn_dac the trim DAC's nFET line: one DAC unit cell (two series nFETs w=0.3u l=10u,
-*           gates on the line) sinks 1 nA at V_DS 0.45 V; the DAC's bit 4.
-*   en, en_b  en on vddd levels; en_b = not en, on vdda. en = 0 opens every branch fed
-*           from vdda: each vbp_* is pulled to vdda by a pFET, and each vbn_* and vcasn is
-*           pulled to vss by its own diode, whose feed is then off. No separate nFET
-*           pull-downs: an lv nFET small enough in gate area not to leak through its oxide
-*           in power-down (about 4 nA/um2 at 1.32 V, 70 C) leaks several % of a line's
-*           current at V_GS = 0 in active mode at fast_hot, where V_GS(NU) is only 56 mV.
-*
-* Structure. The master is a stack of two NU diodes in each of two strings (10 nA each):
-* the bottom diodes set vg0 = V_GS(NU, 10 nA); the top diodes sit at vcm = ibias. A copy
-* NU with its gate on vg0 and an NU cascode with its gate on vcm runs at V_DS = vg0, the
-* bottom diode's own V_DS, so every copy equals the master whatever its drain voltage
-* (the lv nFET's current rises about 25 % from V_DS 0.3 to 0.6 V at L = 2 um, so bare
-* copies would not). One such copy feeds the pFET hub vbp_dac; pFET mirrors are flat
-* within 1 % over V_DS, so the hub feeds every nFET line and the cascode generator.
-* Each line is its own diode in its own branch, so a kick on one line reaches no other.
-*
-* Current from vdda at typ: hub 10, three nFET lines 30, vbn_dac 7.2, two pFET lines 20,
-* vcasn 10 = 77 nA; ibias 20 nA comes from the host's own supply.
+.subckt bias ibias en en_b vbn_fa vbn_ab vcasn vbp_pr vbn_dac vbp_dac vdda vss
+* Every bias line of the channel from the host's 20 nA on ibias. One line,
+* vbn_ab, is made from ibias itself by a cascoded NU reference; the antibump
+* tails, the readout's replica sink and loads (I_T) and, through vbp_dac, the
+* trim DAC (I_LSB) all hang on it or on copies of it (design review R16).
+* NU = sg13_lv_nmos w=1u l=2u (10 nA), PU = sg13_lv_pmos w=1u l=2u (10 nA).
 
-.subckt bias ibias en en_b vbn_fa vbn_ab vbn_ro vcasn vbp_pr vbp_ro vbn_dac vbp_dac vdda vss
+* --- enable: en_b (port, on vdda) and en_a (en on vdda levels, internal)
+xi1p en_b en vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.5/0.5: only has to beat the nFET stack below
+xi1n en_b en i1m vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xi1n2 i1m en vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* two series 0.15/2: off-leakage in power-down (en_b = vdda) stays in the pA
+xi2p en_a en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2n en_a en_b i2m vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xi2n2 i2m en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* gates at full bias in power-down: 0.09 um2 in all, so about 0.3 nA at fast_hot
 
-* --- enable inverters: en_b (interface pin) and en_a (en on vdda levels, for the pFET
-* pull-ups and switches, so that a vddd 0.1 V below vdda cannot half-open them)
-xi1p en_b en vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-* 0.5/0.5: a static inverter; only needs to beat the nFET stack below.
-xi1n en_b en i1m vss sg13_lv_nmos w=0.15u l=2u
-xi1n2 i1m en vss vss sg13_lv_nmos w=0.15u l=2u
-* two series 0.15/2: lv nFET leaks nA at V_GS = 0 at fast_hot; the long narrow stack
-* keeps its off-leakage in power-down (en = 0, en_b = vdda) to tens of pA; its gate
-* current comes from the en pin, not from vdda.
-xi2p en_a en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-* 0.5/0.5: as xi1p.
-xi2n en_a en_b i2m vss sg13_lv_nmos w=0.15u l=0.3u
-xi2n2 i2m en_b vss vss sg13_lv_nmos w=0.15u l=0.3u
-* two series 0.15/0.3: on in power-down with its gate at vdda, where thin-oxide gate
-* current is about 4 nA/um2 at fast_hot, so the gate area is kept to 0.09 um2; the
-* stack holds its off-leakage in active mode to a few hundred pA at fast_hot.
+* --- vbn_ab: ibias into two NU under two NU cascodes on vcasn; a weak follower
+* from ibias sets the gate line, so each NU carries exactly 10 nA at the tails'
+* own V_DS (about 180 mV, every corner). An NU diode at V_DS = V_GS (the first
+* cut) sits under 4 U_T at fast_hot and its copies ran 16 nA.
+xgc1 ibias vcasn gx1 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgr1 gx1 vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgc2 ibias vcasn gx2 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgr2 gx2 vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* reference pair: NU cascode over NU, the antibump tail's own stack, twice
+xgf gfd ibias vbn_ab vss sg13_lv_nmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* follower, long and narrow: its V_GS lifts ibias far enough above the reference's
+* cascode source that the tails match the reference within 1 % at fast_hot (a
+* 0.15/40 follower left 2 %; two stacked followers put ibias above vdda at slow_cold)
+xgfs gfd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* follower supply switch: opens in power-down
+xgl vbn_ab vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* NU load diode: gives the line a low impedance and pulls it to vss in power-down
+xgcc ibias vss cap_cmim w=12u l=12u
+* 0.22 pF on ibias: the loop's dominant pole (about 40 kHz), far below the line's
+xgpd ibias en_b gpm vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xgpd2 gpm en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* power-down path for the host's 20 nA (ibias is kept in power-down). Two in
+* series: one 0.15/0.5 at V_GS = 0 took 2 nA of ibias at fast_hot (tails 10 % low);
+* 0.09 um2 of gate on en_b, 0.3 nA at fast_hot
 
-* --- master: ibias into two strings of two stacked NU diodes (separate instances:
-* each string 10 nA, the unit's own density)
-xmb1 vg0 vg0 vss vss sg13_lv_nmos w=1u l=2u ad=0.5p as=0.5p pd=3u ps=3u
-xmb2 vg0 vg0 vss vss sg13_lv_nmos w=1u l=2u ad=0.5p as=0.5p pd=3u ps=3u
-* NU bottom diodes: vg0 = V_GS(NU, 10 nA) with V_DS = V_GS (0.14 V typ, 0.06 V fast_hot)
-xmt1 ibias ibias vg0 vss sg13_lv_nmos w=1u l=2u
-xmt2 ibias ibias vg0 vss sg13_lv_nmos w=1u l=2u
-* NU top diodes: vcm = ibias = vg0 + V_GS(body): the copies' cascode gate, which holds
-* each copy's drain at vg0 like the bottom diode's (a replica of the stack)
+* --- vcasn feed: an uncascoded NU copy on vbn_ab into a PU diode (no vcasn in
+* this path, so the start-up cannot lock with vcasn at 0)
+xcfe cfd en_b cfe vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* opens the copy from cfd in power-down: an nFET stack with vdda across it at
+* V_GS = 0 leaks 1.7 nA at fast_hot, an off pFET in series 0.06 nA
+xcf1 cfe vbn_ab cfm vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcf0 cfm vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* two NU in series (5 nA): a single NU with vdda across it at V_GS = 0 leaked
+* nA in power-down at fast_hot
+xcf2 cfd cfd vdda vdda sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcfu cfd en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* pull-up: cfd to vdda in power-down
+xcs1 vcasn cfd vdda vdda sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two PU wide: about 11 nA (the copy's V_DS is high), so vcasn sits U_T*ln(1.1)
+* above the value for 10 nA, 2 mV
+* vcasn: an NU replica diode over a triode stack whose gates are on vcasn; an NU
+* cascode on vcasn over an NU sink then holds the sink at V_x = U_T*ln(1+k):
+* about 180 mV at every corner, tracking the 4 U_T + 50 mV headroom
+xct vcasn vcasn cx vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xck1 cx vcasn ck1 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck2 ck1 vcasn ck2 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck3 ck2 vcasn ck3 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck4 ck3 vcasn ck4 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck5 ck4 vcasn ck5 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck6 ck5 vcasn ck6 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xck7 ck6 vcasn vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* seven series 0.15/10 (W/L 1/467): six gave 164 mV at fast_hot (first cut)
 
-* --- pFET hub vbp_dac: one cascoded copy of the master, 10 nA, into a PU diode
-xhd vbp_dac vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u
-* PU diode: the hub; a PU on it sources 10 nA (pFET, flat over V_DS)
-xhs hsw en_b vbp_dac vdda sg13_lv_pmos w=0.5u l=1u
-* pFET switch 0.5/1: on while en_b = 0; in power-down it opens the branch (a pFET leaks
-* tens of pA at V_GS = 0 at fast_hot, an lv nFET nA)
-xhc hsw ibias hc vss sg13_lv_nmos w=1u l=2u
-* NU cascode, gate on vcm: holds the copy's drain at vg0
-xhm hc vg0 vss vss sg13_lv_nmos w=1u l=2u
-* NU copy of the master: 10 nA
-xhu vbp_dac en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u
-* pull-up 0.15/0.5, gate en_a: vbp_dac to vdda when en = 0
+* --- pFET lines: each its own PU diode fed by its own cascoded NU copy on vbn_ab
+* (exactly a tail's 10 nA), so a kick on one line reaches no other
+xpr1 vbp_pr vbp_pr vdda vdda sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpre vbp_pr en_b pre vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpr2 pre vcasn prc vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpr3 prc vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpr4 vbp_pr en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* vbp_pr: the photoreceptors' line; the pFET switch opens the copy in power-down
+* (as for cfd), the small pFET pulls the line to vdda
+xhd vbp_dac vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhe vbp_dac en_b hce vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhc hce vcasn hcx vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhm hcx vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhu vbp_dac en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* vbp_dac: the hub (I_LSB's line, the DAC's offset source, vbn_fa and vbn_dac)
 
-* --- pFET line vbp_pr: own PU diode fed by its own cascoded copy
-xpr1 vbp_pr vbp_pr vdda vdda sg13_lv_pmos w=1u l=2u
-* PU diode: the line, 10 nA
-xpr2 prs en_b vbp_pr vdda sg13_lv_pmos w=0.5u l=1u
-* switch 0.5/1, as xhs
-xpr3 prs ibias prc vss sg13_lv_nmos w=1u l=2u
-* NU cascode on vcm
-xpr4 prc vg0 vss vss sg13_lv_nmos w=1u l=2u
-* NU copy: 10 nA
-xpr5 vbp_pr en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u
-* pull-up 0.15/0.5
+* --- vbn_fa: the followers' tails, a second reference of the vbn_ab kind fed by
+* a PU copy of the hub (10 nA)
+xfs1 fny vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfc fny vcasn fnx vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfr fnx vbn_fa vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xff ffd fny vbn_fa vss sg13_lv_nmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xffs ffd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfl vbn_fa vbn_fa vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfcc fny vss cap_cmim w=8u l=8u
+* 0.1 pF: dominant pole of this reference's loop
+xfpd fny en_b fpm vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfpd2 fpm en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* holds fny at vss in power-down, so the follower cannot lift the line
 
-* --- pFET line vbp_ro
-xro1 vbp_ro vbp_ro vdda vdda sg13_lv_pmos w=1u l=2u
-* PU diode: the line, 10 nA
-xro2 ros en_b vbp_ro vdda sg13_lv_pmos w=0.5u l=1u
-* switch 0.5/1
-xro3 ros ibias roc vss sg13_lv_nmos w=1u l=2u
-* NU cascode on vcm
-xro4 roc vg0 vss vss sg13_lv_nmos w=1u l=2u
-* NU copy: 10 nA
-xro5 vbp_ro en_a vdda vdda sg13_lv_pmos w=0.15u l=0.5u
-* pull-up 0.15/0.5
+* --- vbn_dac: the trim DAC's unit-cell line, made like vbn_ab: 1.2 PU from the hub
+* (12 nA) into eight DAC unit cells (two series 0.3/10, the DAC's own cell) under one
+* cascode on vcasn, a follower from the feed node onto the line. The DAC's cells sit
+* under the same cascode kind, so each carries exactly 1.5 nA = 16 I_LSB at every
+* corner; the DAC's offset source is the same 1.2 PU copy of the hub, so it equals
+* bit 7 (eight cells). I_LSB = 93.75 pA = 1.5*I_T/256 (range +-75 %, R25).
+xdp dny vbp_dac vdda vdda sg13_lv_pmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
+xdc dny vcasn dnx vss sg13_lv_nmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
+* cascode: 1.2 NU at 12 nA, the density of the DAC's bit cascodes
+xd1a dnx vbn_dac d1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd1b d1 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd2a dnx vbn_dac d2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd2b d2 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd3a dnx vbn_dac d3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd3b d3 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd4a dnx vbn_dac d4 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd4b d4 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd5a dnx vbn_dac d5 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd5b d5 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd6a dnx vbn_dac d6 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd6b d6 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd7a dnx vbn_dac d7 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd7b d7 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd8a dnx vbn_dac d8 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xd8b d8 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* eight cells, separate instances (no m=), so their mismatch averages as in the DAC
+xdf dfd dny vbn_dac vss sg13_lv_nmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xdfs dfd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* follower as for vbn_ab, with its supply switch
+xdla vbn_dac vbn_dac dl vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdlb dl vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* load: one cell as a diode (about 1.5 nA); pulls the line down in power-down
+xdcc dny vss cap_cmim w=8u l=8u
+* 0.1 pF: dominant pole of this reference's loop
+xdpd dny en_b dpm vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xdpd2 dpm en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* --- nFET line vbn_fa: a PU copy of the hub into the line's own NU diode
-xfa1 vbn_fa vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u
-* PU copy of the hub: 10 nA (off in power-down: vbp_dac at vdda)
-xfa2 vbn_fa vbn_fa vss vss sg13_lv_nmos w=1u l=2u ad=0.5p as=0.5p pd=3u ps=3u
-* NU diode: the line
-
-* --- nFET line vbn_ab
-xab1 vbn_ab vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u
-* PU copy: 10 nA
-xab2 vbn_ab vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.5p as=0.5p pd=3u ps=3u
-* NU diode: the line
-
-* --- nFET line vbn_ro
-xrn1 vbn_ro vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u
-* PU copy: 10 nA
-xrn2 vbn_ro vbn_ro vss vss sg13_lv_nmos w=1u l=2u ad=0.5p as=0.5p pd=3u ps=3u
-* NU diode: the line
-
-* --- vcasn: a replica cascode (NU diode) over a long stack whose gates are on vcasn.
-* The stack (weaker than the NU by about 700) runs in triode at V_x = U_T ln(1 + k),
-* and an NU cascode on vcasn over an NU sink puts that same V_x on the sink: about
-* 170 mV at 0 C and 185 mV at 70 C, tracking U_T as the 4 U_T + 50 mV headroom does.
-xcs1 vcasn vbp_dac vdda vdda sg13_lv_pmos w=1u l=2u
-* PU copy of the hub: 10 nA
-xct vcasn vcasn cx vss sg13_lv_nmos w=1u l=2u
-* NU diode: replica of the cascode in use (same size, current and body)
-xck1 cx vcasn ck1 vss sg13_lv_nmos w=0.15u l=10u
-xck2 ck1 vcasn ck2 vss sg13_lv_nmos w=0.15u l=10u
-xck3 ck2 vcasn ck3 vss sg13_lv_nmos w=0.15u l=10u
-xck4 ck3 vcasn ck4 vss sg13_lv_nmos w=0.15u l=10u
-xck5 ck4 vcasn ck5 vss sg13_lv_nmos w=0.15u l=10u
-xck6 ck5 vcasn ck6 vss sg13_lv_nmos w=0.15u l=10u
-xck7 ck6 vcasn vss vss sg13_lv_nmos w=0.15u l=10u
-* seven series 0.15/10 (W/L 1/467 in all): six gave 164 mV at fast_hot, too near 150 mV
-* once mismatch is counted; seven gives about 175 mV
-
-* --- vbn_dac: 7.2 nA from the hub into eight DAC unit cells in parallel (diode-connected).
-* The unit cell is the DAC's: two series nFETs w=0.3u l=10u (W/L 1/67), 1 nA each. This
-* density (3x the NU's) lifts vbn_dac about 40 mV above vg0, so the diode keeps
-* V_DS = V_GS >= 4 U_T at fast_hot, where the NU's own V_GS is 0.06 V.
-xdp vbn_dac vbp_dac vdda vdda sg13_lv_pmos w=0.72u l=2u
-* pFET copy 0.72/2: 7.2 nA. The DAC's cells work at V(iro) ~ 0.45 V, where the lv nFET's
-* drain-voltage dependence gives them 12 % more than in this diode (V_DS = V_GS ~ 0.18 V
-* at typ); 7.2 nA here makes one cell 1 nA there, so bit 7 equals the DAC's 8 nA offset
-* source and I_LSB is 62.5 pA at typ
-xd1a vbn_dac vbn_dac d1 vss sg13_lv_nmos w=0.3u l=10u
-xd1b d1 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd2a vbn_dac vbn_dac d2 vss sg13_lv_nmos w=0.3u l=10u
-xd2b d2 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd3a vbn_dac vbn_dac d3 vss sg13_lv_nmos w=0.3u l=10u
-xd3b d3 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd4a vbn_dac vbn_dac d4 vss sg13_lv_nmos w=0.3u l=10u
-xd4b d4 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd5a vbn_dac vbn_dac d5 vss sg13_lv_nmos w=0.3u l=10u
-xd5b d5 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd6a vbn_dac vbn_dac d6 vss sg13_lv_nmos w=0.3u l=10u
-xd6b d6 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd7a vbn_dac vbn_dac d7 vss sg13_lv_nmos w=0.3u l=10u
-xd7b d7 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-xd8a vbn_dac vbn_dac d8 vss sg13_lv_nmos w=0.3u l=10u
-xd8b d8 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u
-* eight unit cells, separate instances (no m=, so mismatch averages as in the DAC)
-
+* --- wire loads (schematic estimate: 0.1 fF/um of minimum metal, routes as placed
+* in a 60 x 60 um block; every line leaves the block, so its run to the blocks it
+* feeds is counted at the receiving block's edge, 100 um)
+cw1 vbn_ab vss 15f
+cw2 vbn_fa vss 15f
+cw3 vcasn vss 20f
+cw4 vbp_pr vss 15f
+cw5 vbp_dac vss 10f
+cw6 vbn_dac vss 10f
+cw7 en_b vss 25f
+cw8 ibias vss 5f
 .ends bias

@@ -1,48 +1,79 @@
-* mirror: antibump current sum into the readout input (specring)
-*
-* isum (sunk by the eight antibumps' outer legs, 16 nA nominal, up to about
-* 25 nA) enters a pFET diode (xp1), is copied 1:1 by xp2 into an nFET diode
-* (xn1) and copied 1:1 again by xn2, which sinks I_sum from iro, the readout's
-* input node (source paper, Discussion: a mirror between the antibump sum and
-* the readout keeps the readout input near ground). Gain errors are trimmed
-* out by the DAC; sizes keep them to a few percent.
-*
-* Sizes:
-*  - xp1/xp2: W/L 20 (40 u x 2 u in two 20 u fingers; a single finger over
-*    20 u shows a higher |V_T| in the kit). The wide diode keeps isum high:
-*    V_SG at 16 nA is 0.28 V at slow_cold, so isum sits >= 0.3 V above the
-*    antibump tails (architecture, mirror row). 80 um^2: sigma(dVt) 0.25 mV,
-*    about 1 % in current.
-*  - xn1/xn2: W/L 1/16 (1.5 u x 24 u). The lv nFET is near threshold at
-*    fast_hot; the low W/L lifts the nFET diode's V_GS (= its V_DS) above
-*    4 U_T there, so the diode and the output see the same saturation.
-*    36 um^2: sigma(dVt) 0.65 mV, about 2 % in current. xn2 is saturated
-*    from V(iro) = 0.15 V up (typ, 16 nA in: 16.0, 16.7, 17.9 nA out at
-*    0.15, 0.25, 0.45 V). Above the knee the kit's lv nFET keeps an output
-*    conductance of about 3.5 %/100 mV even at L = 24 u, so the gain is
-*    1.10-1.19 at V(iro) = 0.45 V over the corners; the DAC trims it.
-*  - Power-down (en_b = 1): xs1 and xs2, pFETs in the sources of xp1 and
-*    xp2, open both branches, and xn1 holds nd at vss, so xn1 and xn2 are off.
-*    xs1 also cuts the antibump outer legs' supply: with its gate at vss (the
-*    first cut) their off-current flowed through xp1, 4 nA at fast_hot (the
-*    antibump tail stacks at V_GS = 0). isum then sinks to the antibump tails
-*    (a few mV); xp1 and xp2 have no source supply, so nothing conducts.
-*    In active mode xs1 and xs2 are both on (gate at vss), with equal drops
-*    (0.2 mV at 16 nA).
-*
-* ports: isum (pFET diode, from the antibump outer legs), iro (readout input,
-*        sunk), en_b (1 = power-down, on vdda), vdda, vss
 .subckt mirror isum iro en_b vdda vss
-xs1 sp1  en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-* ^ diode-side switch: opens xp1's branch in power-down; matches xs2's on-drop
-xs2 sp2  en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-* ^ enable switch: opens the copy branch when en_b = 1
-xp1 isum isum sp1 vdda sg13_lv_pmos w=40u l=2u ng=2
-* ^ pFET diode at isum: W/L 20 for a low V_SG (isum headroom), 80 um^2
-xp2 nd   isum sp2 vdda sg13_lv_pmos w=40u l=2u ng=2
-* ^ pFET copy into nd: identical to xp1
-xn1 nd   nd   vss vss  sg13_lv_nmos w=1.5u l=24u
-* ^ nFET diode: W/L 1/16 keeps V_GS > 4 U_T at fast_hot, 36 um^2
-xn2 iro  nd   vss vss  sg13_lv_nmos w=1.5u l=24u
-* ^ nFET output sinking I_sum from iro: identical to xn1
+* The antibumps' summed current I_sum (16 nA nominal, 8-25 nA in use) from isum,
+* copied 1:1 by a pFET pair and 1:1 again by a cascoded nFET pair that sinks it
+* from iro (architecture, Blocks table: mirror). Gain error budget 3 % over the iro
+* window (design review R16). The nFET pair cannot be a diode pair: at fast_hot an
+* lv nFET needs only 20 mV of V_GS for 16 nA at W/L 2, so a diode sits in triode
+* and its copy, with V(iro) on its drain, ran 1.1-1.2 (first cut) and up to 1.5
+* with a stacked-diode cascode. Here both nFETs sit under equal cascodes at the
+* same V_DS (about 0.17 V, from a local cascode bias), and a follower from the
+* diode side's drain drives their common gate, as the bias block's references do.
+xs1 sp1 en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* diode-side switch: opens the isum branch in power-down (the antibump outer legs'
+* off current then has no supply); a few tenths of a mV drop at 16 nA
+xs2 sp2 en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* copy-side switch, equal to xs1 so both sources see the same drop
+xp1a isum isum sp1 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+xp1b isum isum sp1 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+* pFET diode at isum, two 20 um fingers (a single finger over 20 um shows a higher
+* |V_T| in the kit): W/L 20 keeps V_SG low, so isum stays >= 0.3 V above the
+* antibump tails at slow_cold; 80 um2 for about 1 % of current mismatch
+xp2a pcx isum sp2 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+xp2b pcx isum sp2 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+* pFET copy, equal to the diode
+xpca ny vpc pcx vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+xpcb ny vpc pcx vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+* pFET cascode: holds the copy's drain near isum, so the copy sees its diode's own
+* V_SD. Bare, the copy ran 5 % high at fast_hot, where the diode's V_SG is 0.1 V
+* (3.4 U_T, not quite saturated) and the copy's V_SD 1 V
+xpd1 pb1 pb1 sp2 vdda sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.7u ps=20.7u
+xpd2 vpc vpc pb1 vdda sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.7u ps=20.7u
+* cascode bias: two pFET diodes at the pair's current density (a quarter width at a
+* quarter current), so the cascode's source sits at the diode's own V_SG
+xc3 vpc vcb x3 vss sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xn3 x3 nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* their sink: a quarter copy of xn1 under a quarter cascode, so it is I_sum/4 at
+* every corner (bare, its high V_DS made it 20 % more at fast_hot and put the copy's
+* drain 21 mV below isum)
+xp3 nb isum sp2 vdda sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+* quarter copy for the cascode bias
+xc1 ny vcb x1 vss sg13_lv_nmos w=16u l=8u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+* diode-side cascode: long, so its drain-voltage dependence (DIBL) leaves the two
+* cascodes' sources within a few mV though their drains differ by up to 0.5 V
+xn1 x1 nd vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* reference device: W/L 1/8 keeps it above 4 U_T at fast_hot and under 0.4 V at
+* slow_cold; 32 um2 for about 2 % of current mismatch
+xc2 iro vcb x2 vss sg13_lv_nmos w=16u l=8u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+* output cascode, equal to xc1
+xn2 x2 nd vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* output device, equal to xn1
+xf fd ny nd vss sg13_lv_nmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* follower: its V_GS keeps ny above the cascode source at every corner
+xfs fd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* follower supply switch
+xld nd nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* load diode, a quarter of xn1 (4 nA): pulls nd down in power-down
+xcny ny vss cap_cmim w=18u l=18u
+* 0.5 pF: the dominant pole of the follower loop
+* cascode bias: the quarter copy into a replica of the cascodes over a triode stack
+* (as the bias block's vcasn): the cascodes' sources sit at U_T*ln(1+k), 0.15-0.17 V
+xcb vcb vcb cbx vss sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* replica of the cascodes at their current density (a quarter of their width at a
+* quarter of the current)
+xcs1 cbx vcb cbs1 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs2 cbs1 vcb cbs2 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs3 cbs2 vcb cbs3 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs4 cbs3 vcb cbs4 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs5 cbs4 vcb cbs5 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs6 cbs5 vcb cbs6 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs7 cbs6 vcb cbs7 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs8 cbs7 vcb cbs8 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs9 cbs8 vcb cbs9 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcs10 cbs9 vcb vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+vnb nb vcb 0
+* wire loads (schematic estimate, 0.1 fF/um of minimum metal): isum is the spine
+* from the array, about 100 um; iro about 50 um to the readout and DAC
+cw1 isum vss 10f
+cw2 iro vss 5f
+cw3 ny vss 3f
 .ends mirror

@@ -1,120 +1,135 @@
-* readout: adaptive logarithmic transimpedance amplifier with capacitive gain
-* on the summed antibump current, and its DC replica vref (source paper,
-* section 3.3; architecture, Blocks table, readout row).
-*
-* iro   input node: the mirror sinks I_sum (nominal I_T = 16 nA) from it and
-*       the trim DAC a net (code-128)*I_T/256
-* vout  output (1 pF load and the comparator input outside): rises when the
-*       input current rises
-* vref  DC replica output: the log level of I_T, decoupled by 0.6 pF
-* rst   1: reset, adaptive element shorted (DC log mode, vout = vfb2)
-* rst_b rst inverted (on vdda)
-* en    1: active; 0: power-down (iro clamped at vss, vout and vref parked)
-* en_b  en inverted
-* vbp   pFET bias line (vbp_ro; PU 10 nA): the amplifier loads
-* vcas  nFET cascode gate line
-* vbn   nFET bias line (vbn_ro; NU 10 nA): the replica's input sink
-*
-* The photoreceptor loop on iro: Mfb2 (gate vfb2) supplies I_in into iro as a
-* subthreshold follower, the amplifier (pFET input Mpi on iro, self-cascoded;
-* nFET load: NU sinks on vbn, cascoded on vcas) holds iro, the
-* divider C_fb2 (vout-vfb2) over C_in2 (vfb2-vss) sets A2 = 18, the adaptive
-* element Ma2 restores the DC. The input node carries only drain capacitance
-* (no photodiode), so its pole is far above the output pole and the loop is
-* damped in both modes without the photoreceptor's pd coupling capacitor.
-*
-* Scaling of the replica (same current densities, stated for the lead): main
-* log follower 8 unit fingers at I_T = 16 nA (2 nA each), replica 5 fingers
-* at 10 nA (one NU on vbn); main amplifier 4 NU loads (40 nA) through 8 Mpi
-* fingers w=0.15u l=120u (5 nA each, the photoreceptor's current),
-* replica 1 NU (10 nA) through 2 fingers (5 nA each). So vref = vout exactly
-* when I_in = I_T = 16 nA = 10 nA * 8/5, and trimming vout to vref forces it.
-* The amplifier is the photoreceptor's (second round): pFET input referenced to
-* vdda, so that iro = vdda - V_SG(Mpi) and vout = vfb2 = iro + V_GS(Mfb2) track
-* vdda across corners (the nFET and pFET thresholds move together): vout sits
-* near vdda - 0.4 V at every corner, with room for the nFET cascode below.
-.subckt readout iro vout vref rst rst_b en en_b vbp vcas vbn vdda vss
-* --- main log follower: 8 fingers w=0.3u l=4u, 2 nA each at I_T (separate
-* instances so the replica matches them sample by sample); drains at vdda
-* through Mde (pFET, gate en_b: cut in power-down)
-xmfb0 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb1 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb2 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb3 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb4 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb5 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb6 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xmfb7 y vfb2 iro vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* Mde w=1u l=0.5u pFET: on (gate en_b = 0) with a few mV drop at 16 nA
-xmde y en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-* --- amplifier: Mpe w=1u l=0.5u pFET enable (gate en_b); 8 Mpi fingers
-* w=0.15u l=120u on iro (5 nA each, as in the photoreceptor: V_SG sets iro);
-* self-cascode Mpi2 w=8u l=1u (gate iro) raises the pFET side's output
-* resistance; load: 4 NU sinks on vbn (40 nA) under a cascode Mc w=4u l=2u on
-* vcas (A_amp >= 10*A2/kappa). 40 nA, not 20: in reset the output drives
-* C_in2 + C_fb2, and each SAR bit leaves the readout one cycle (30.5 us) to
-* settle after a code change: with 20 nA and 2.7 pF it took 62 us to 90 %,
-* with 40 nA and 1.36 pF 16 us (the plan's SAR bit budget: 25 us).
-xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-xmpi0 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi1 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi2 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi3 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi4 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi5 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi6 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmpi7 pim iro ps vdda sg13_lv_pmos w=0.15u l=120u
-xmps vout iro pim vdda sg13_lv_pmos w=8u l=1u
-xmnl0 nc vbn vss vss sg13_lv_nmos w=1u l=2u
-xmnl1 nc vbn vss vss sg13_lv_nmos w=1u l=2u
-xmnl2 nc vbn vss vss sg13_lv_nmos w=1u l=2u
-xmnl3 nc vbn vss vss sg13_lv_nmos w=1u l=2u
-xmc vout vcas nc vss sg13_lv_nmos w=4u l=2u
-* --- divider: C_fb2 7.07u x 7.07u = 75 fF (release step q/C_fb2 0.1 mV,
-* within 1 mV, R5; kT/C at release sqrt(kT*A2/C_fb2) = 1.0 mV);
-* C_in2 29.3u x 29.3u = 1.29 pF: ratio (C_fb2+C_in2)/C_fb2 = 18. Half the
-* first cut's 152 fF / 2.58 pF, for the reset-mode settling above.
-xcfb vfb2 vout cap_cmim w=7.07u l=7.07u
-xcin vfb2 vss cap_cmim w=29.3u l=29.3u
-* --- adaptive element: Ma w=0.15u l=0.4u pFET, gate on vfb2, source, drain
-* and well on vout: its gate-oxide tunnelling conductance (about 0.05 pS at
-* typ, 0.3 pS at fast_hot; weakly temperature dependent) carries the net gate
-* leakage on vfb2 in either direction (design review R11)
-xma vout vfb2 vout vout sg13_lv_pmos w=0.15u l=0.4u ad=0.05p as=0.05p pd=0.9u ps=0.9u
-* --- reset switch: complementary pair w=0.15u l=0.13u (pFET gate rst_b, well
-* on vout; nFET gate rst): opposite channel charges cancel at release, and
-* with vout near vdda - 0.4 V both are off by 0.4 V or more when open
-xmrs vfb2 rst_b vout vout sg13_lv_pmos w=0.15u l=0.13u ad=0.04p as=0.04p pd=0.8u ps=0.8u
-xmrn vfb2 rst vout vss sg13_lv_nmos w=0.15u l=0.13u ad=0.04p as=0.04p pd=0.8u ps=0.8u
-* --- power-down: Mpk w=0.15u l=10u parks vout at vss (Mpe and Mde have cut
-* every branch from vdda); Mcl w=0.15u l=4u clamps iro to the parked vout
-* (active: V_GS = -V(iro), far off)
-xmpk vout en_b vss vss sg13_lv_nmos w=0.15u l=10u
-xmcl vout en_b iro vss sg13_lv_nmos w=0.15u l=4u
-
-* --- DC replica (reset closed: vref is its own feedback node; no C_fb, C_in)
-* 5 follower fingers at 10 nA (2 nA each), 2 Mpi fingers at 10 nA (5 nA
-* each), one NU load on vbn, one NU cascode on vcas
-xrfb0 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrfb1 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrfb2 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrfb3 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrfb4 ry vref rin vss sg13_lv_nmos w=0.3u l=4u
-xrde ry en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-xrpe rps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u
-xrpi0 rpim rin rps vdda sg13_lv_pmos w=0.15u l=120u
-xrpi1 rpim rin rps vdda sg13_lv_pmos w=0.15u l=120u
-xrps vref rin rpim vdda sg13_lv_pmos w=2u l=1u
-xrnl rnc vbn vss vss sg13_lv_nmos w=1u l=2u
-xrc vref vcas rnc vss sg13_lv_nmos w=1u l=2u
-* Rs w=1u l=2u: one NU on vbn, the replica's input sink of 10 nA (I_T*5/8),
-* under an NU cascode Rsc on vcas: bare, at V_DS = V(rin) (0.6-0.9 V) it sank
-* about 20 % more than the bias block's diode and put vref 7-17 mV above vout
-xrsc rin vcas rsc vss sg13_lv_nmos w=1u l=2u
-xrs rsc vbn vss vss sg13_lv_nmos w=1u l=2u
-* vref decoupling 20u x 20u = 0.6 pF (>= 0.5 pF): the comparator kicks it
+.subckt readout iro vout vref rst_b en_b vcas vbn vdda vss
+* Log transimpedance readout on iro with its DC replica vref (architecture, Blocks
+* table). rst_b = 0: reset (vout = vfb2); en_b = 1: power-down; vbn is the tails'
+* line, so the replica's sink I_T follows I_sum (R16). vfb2 floats: each device on
+* it is sized for its leakage (R15; architecture, Revision 2, Leakage).
+* --- follower: four fingers at 4 nA each (I_in = 16 nA); drains on vt
+xmf0 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmf1 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmf2 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmf3 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* separate instances, matched by the replica's five: 4 um2 of gate (1.95 mV sigma
+* of V_T) for a few fA of gate current
+* --- amplifier: pFET input on iro, self-cascoded, into cascoded NU loads
+xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* enable: opens the amplifier's supply in power-down
+xmpi0 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi1 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi2 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi3 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi4 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* input: strongly inverted at 28 nA a finger, so its V_SG (0.6-0.75 V) follows the
+* follower's V_GS over the corners and vout sits about vdda - 0.52 V everywhere;
+* short fingers at high current keep the gate capacitance on iro small
+xmps vout iro pim vdda sg13_lv_pmos w=28u l=1u ad=9.52p as=9.52p pd=56.7u ps=56.7u
+* self-cascode: wide, so the input devices keep most of their V_SD
+xmnl0 nc0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc0 vout vcas nc0 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl1 nc1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc1 vout vcas nc1 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl2 nc2 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc2 vout vcas nc2 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl3 nc3 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc3 vout vcas nc3 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl4 nc4 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc4 vout vcas nc4 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl5 nc5 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc5 vout vcas nc5 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl6 nc6 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc6 vout vcas nc6 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl7 nc7 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc7 vout vcas nc7 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl8 nc8 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc8 vout vcas nc8 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl9 nc9 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc9 vout vcas nc9 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl10 nc10 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc10 vout vcas nc10 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl11 nc11 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc11 vout vcas nc11 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl12 nc12 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc12 vout vcas nc12 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl13 nc13 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc13 vout vcas nc13 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* loads: 14 NU under NU cascodes (10 nA each): the amplifier current sets the
+* reset-mode settling after a code step (C_in2 and the 1 pF load on vout) within
+* a SAR bit
+* --- divider
+xcfb vfb2 vout cap_cmim w=14.1u l=14.1u
+* C_fb2, 0.3 pF (top plate on vfb2): V_off/tau_adapt = I_leak/C_fb2, so with tau >=
+* 20 ms and V_off <= 2 mV the leakage budget is 30 fA; release step q/C_fb2 and
+* kT/C (1 mV) shrink with it
+xcin0 vfb2 vss cap_cmim w=34.5u l=34.5u
+xcin1 vfb2 vss cap_cmim w=34.5u l=34.5u
+xcin2 vfb2 vss cap_cmim w=34.5u l=34.5u
+* C_in2 in three squares: ratio 19, for A2_eff >= 15 with the amplifier's finite gain
+xma vout vfb2 vout vout sg13_lv_pmos w=1.8u l=1.8u ad=0.612p as=0.612p pd=4.28u ps=4.28u
+* adaptive element: a pFET's gate-oxide conductance, gate on vfb2, channel and well
+* on vout; sized for tau_adapt >= 20 ms at fast_hot, where it conducts most
+xsw vfb2 sg vout vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+* reset switch: one nFET, its gate at vdda in reset (vout is low enough for it to
+* conduct at slow_cold) and at soff, about 0.15-0.45 V below vfb2, when open: lower
+* leaves its gate-overlap current large, higher lets its channel conduct at fast_hot.
+* A pFET on vfb2 leaks tens of fA through its overlap at fast_hot at any off level
+xdrp sg rst_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xdrn sg rst_b soff vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* switch driver: minimum inverter between vdda and soff
+xsf vdda vref soff vss sg13_lv_nmos w=0.15u l=30u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsfi soff vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* soff: a follower from vref (vfb2's DC level) on a small sink, long so that its V_GS
+* stays above 0.1 V at fast_hot
+xpk vout en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* park: vout to vss in power-down; minimum size, 67 pA of gate current at fast_hot
+* --- DC replica at 5/4 of the main's currents: vref = rin + V_GS(Mfb_r) at I_r = 20 nA
+xrf0 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf1 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf2 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf3 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf4 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* five fingers equal to Mfb2's, drains on vt too
+xrpe rps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrpi0 rpim rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xrpi1 rpim rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xrps vt rin rpim vdda sg13_lv_pmos w=11.2u l=1u ad=3.81p as=3.81p pd=23.1u ps=23.1u
+* replica amplifier: two input fingers at the main's 28 nA a finger. It drives vt,
+* the followers' drain node, and supplies I_r + I_d + I_in (56 nA at I_in = I_T),
+* so its input's V_SG also follows I_in: vout - vref moves by about 75 mV per
+* e-fold of I_in in reset (twice the log step), halving the effect of any offset
+xdd0 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd1 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd2 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd3 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd4 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd5 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd6 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd7 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd8 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdd9 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vt = vref + V_GS(Dd): 10 diode fingers at 2 nA each put the followers' drains
+* about their own V_GS above their gates, where their gate-channel and drain-overlap
+* currents nearly cancel; the finger count sets the balance at the three corners
+xdsc0 vref vcas ds0 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xds0 ds0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdsc1 vref vcas ds1 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xds1 ds1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* I_d: two cascoded NU (20 nA) through the Dd diodes into vref
+xrsc0 rin vcas rs0 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrs0 rs0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrsc1 rin vcas rs1 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrs1 rs1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* I_r: two tails' stacks (NU under NU cascode) on the tails' own line, 20 nA = 5/4 I_T;
+* separate instances, 5.7 % sigma of current together
 xcref vref vss cap_cmim w=20u l=20u
-* replica power-down: park vref, clamp rin
-xrpk vref en_b vss vss sg13_lv_nmos w=0.15u l=10u
-xrcl vref en_b rin vss sg13_lv_nmos w=0.15u l=4u
+* vref decoupling, 0.6 pF (>= 0.5 pF): the comparator's kick
+xrpk vref en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* park: vref to vss in power-down
+* --- wire loads (schematic estimate, 0.1 fF/um of minimum metal over a 70 x 120 um
+* block): vout and vref leave the block to the comparator (100 um each); vfb2 and
+* iro are short local nets (40 um); vt runs between the main and the replica (80 um)
+cw1 vout vss 10f
+cw2 vref vss 10f
+cw3 vfb2 vss 4f
+cw4 iro vss 4f
+cw5 vt vss 8f
+cw6 rin vss 3f
 .ends readout

@@ -6,7 +6,7 @@
 * blocks from their own files.
 
 * Bias: every bias line from the ibias pin (20 nA); en = 0 parks every line.
-xbias ibias en en_b vbn_fa vbn_ab vbn_ro vcasn vbp_pr vbp_ro vbn_dac vbp_dac vdda vss bias
+xbias ibias en en_b vbn_fa vbn_ab vcasn vbp_pr vbn_dac vbp_dac vdda vss bias
 
 * Reset complements for the transmission-gate switches, on vdda. Minimum
 * inverters: they drive only switch gates (a few fF); delay is irrelevant at
@@ -35,11 +35,11 @@ xarr vrcp0 vrcp1 vrcp2 vrcp3 vrcp4 vrcp5 vrcp6 vrcp7 vavg isum vbn_fa vbn_ab vca
 xmir isum iro en_b vdda vss mirror
 
 * Trim DAC: net (code-128)*I_LSB sunk from the readout input.
-xdac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn_dac vbp_dac en en_b
+xdac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn_dac vbp_dac vcasn en_b
 + vdda vss trim_dac
 
 * Adaptive log readout with its DC replica vref.
-xro iro vout vref rst_ro rst_ro_b en en_b vbp_ro vcasn vbn_ro vdda vss readout
+xro iro vout vref rst_ro_b en_b vcasn vbn_ab vdda vss readout
 
 * StrongARM comparator: cmp = 1 when vout > vref.
 xcmp vout vref clk_cmp cmp cmpn vdda vss strongarm

@@ -1,162 +1,171 @@
-* trim_dac -- specring 8-bit offset-binary trim current DAC on the readout input node.
-*
-* Net current sunk from iro: (code - 128) * I_LSB, I_LSB = I_T/256 = 62.5 pA with
-* I_T = 16 nA (architecture, "Blocks": trim_dac); range -8 nA .. +7.94 nA, +-50 % of I_T.
-*
-* Sinks. Every weight is built from one unit cell U: two series nFETs w=0.3u l=10u with
-* their gates on vbn (vbn_dac of the bias block, where one U sinks 1 nA = 16 LSB).
-* Bits 4..7 are 1, 2, 4, 8 U in parallel; bits 3..0 are 2, 4, 8, 16 U in series (a series
-* stack of equal devices with a common gate is one device of the summed length, exactly
-* in the charge-sheet picture, so the halving holds in weak inversion). Every device is
-* its own instance (no m=), so each carries its own mismatch draw. The 2-device cell
-* keeps the current within about 6 % over V(iro) 0.3 .. 0.6 V where a single l=10u
-* device moves 11 % (the lv nFET's drain-voltage dependence). Why this density: one U
-* at 1 nA runs 3.3x denser than the NU, so vbn stays above 4 U_T even at fast_hot.
-*
-* Switches. Each bit is switched at its foot (source side) by an nFET whose gate is
-* code_k (vddd levels). There its thin-oxide gate current, up to 0.1 nA at fast_hot and
-* so more than an LSB, drains to vss and never reaches iro; on the drain side it
-* would. A common foot switch on en cuts every sink's leakage in power-down.
-*
-* Offset source. One pFET w=0.8u l=2u on vbp (vbp_dac, the bias hub: 10 nA per PU)
-* sources 8 nA = 128 I_LSB into iro; the bias block feeds vbn_dac from the same hub, so
-* source and bit 7 follow one current. Its pFET switch at the source side
-* (gate en_b) opens it in power-down; its gate current comes from vdda, not iro.
-*
-* Supply current from vdda: 8 nA (the offset source).
-
-.subckt trim_dac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp en en_b vdda vss
-
-* --- offset source: 128 I_LSB into iro
-xps psrc en_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-* pFET switch 0.5/0.13: on (en_b = 0) it drops microvolts at 8 nA
-xpo iro vbp psrc vdda sg13_lv_pmos w=0.8u l=2u ad=0.3p as=0.3p pd=2.3u ps=2.3u
-* offset pFET 0.8/2 on the hub: 8 nA, flat within 1 % over V(iro)
-
-* --- common foot switch on en: in power-down every sink is open at its foot
-xen foot en vss vss sg13_lv_nmos w=1u l=0.13u
-* 1/0.13: carries up to 16 nA with under 0.1 mV drop
-
-* --- bit 0: 16 unit cells in series (32 devices 0.3/10), 1 LSB = 62.5 pA
-xb0u1a iro vbn b0u1m vss sg13_lv_nmos w=0.3u l=10u
-xb0u1b b0u1m vbn b0n1 vss sg13_lv_nmos w=0.3u l=10u
-xb0u2a b0n1 vbn b0u2m vss sg13_lv_nmos w=0.3u l=10u
-xb0u2b b0u2m vbn b0n2 vss sg13_lv_nmos w=0.3u l=10u
-xb0u3a b0n2 vbn b0u3m vss sg13_lv_nmos w=0.3u l=10u
-xb0u3b b0u3m vbn b0n3 vss sg13_lv_nmos w=0.3u l=10u
-xb0u4a b0n3 vbn b0u4m vss sg13_lv_nmos w=0.3u l=10u
-xb0u4b b0u4m vbn b0n4 vss sg13_lv_nmos w=0.3u l=10u
-xb0u5a b0n4 vbn b0u5m vss sg13_lv_nmos w=0.3u l=10u
-xb0u5b b0u5m vbn b0n5 vss sg13_lv_nmos w=0.3u l=10u
-xb0u6a b0n5 vbn b0u6m vss sg13_lv_nmos w=0.3u l=10u
-xb0u6b b0u6m vbn b0n6 vss sg13_lv_nmos w=0.3u l=10u
-xb0u7a b0n6 vbn b0u7m vss sg13_lv_nmos w=0.3u l=10u
-xb0u7b b0u7m vbn b0n7 vss sg13_lv_nmos w=0.3u l=10u
-xb0u8a b0n7 vbn b0u8m vss sg13_lv_nmos w=0.3u l=10u
-xb0u8b b0u8m vbn b0n8 vss sg13_lv_nmos w=0.3u l=10u
-xb0u9a b0n8 vbn b0u9m vss sg13_lv_nmos w=0.3u l=10u
-xb0u9b b0u9m vbn b0n9 vss sg13_lv_nmos w=0.3u l=10u
-xb0u10a b0n9 vbn b0u10m vss sg13_lv_nmos w=0.3u l=10u
-xb0u10b b0u10m vbn b0n10 vss sg13_lv_nmos w=0.3u l=10u
-xb0u11a b0n10 vbn b0u11m vss sg13_lv_nmos w=0.3u l=10u
-xb0u11b b0u11m vbn b0n11 vss sg13_lv_nmos w=0.3u l=10u
-xb0u12a b0n11 vbn b0u12m vss sg13_lv_nmos w=0.3u l=10u
-xb0u12b b0u12m vbn b0n12 vss sg13_lv_nmos w=0.3u l=10u
-xb0u13a b0n12 vbn b0u13m vss sg13_lv_nmos w=0.3u l=10u
-xb0u13b b0u13m vbn b0n13 vss sg13_lv_nmos w=0.3u l=10u
-xb0u14a b0n13 vbn b0u14m vss sg13_lv_nmos w=0.3u l=10u
-xb0u14b b0u14m vbn b0n14 vss sg13_lv_nmos w=0.3u l=10u
-xb0u15a b0n14 vbn b0u15m vss sg13_lv_nmos w=0.3u l=10u
-xb0u15b b0u15m vbn b0n15 vss sg13_lv_nmos w=0.3u l=10u
-xb0u16a b0n15 vbn b0u16m vss sg13_lv_nmos w=0.3u l=10u
-xb0u16b b0u16m vbn b0f vss sg13_lv_nmos w=0.3u l=10u
-xb0s b0f code0 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code0
-
-* --- bit 1: 8 unit cells in series (16 devices 0.3/10), 2 LSB = 125 pA
-xb1u1a iro vbn b1u1m vss sg13_lv_nmos w=0.3u l=10u
-xb1u1b b1u1m vbn b1n1 vss sg13_lv_nmos w=0.3u l=10u
-xb1u2a b1n1 vbn b1u2m vss sg13_lv_nmos w=0.3u l=10u
-xb1u2b b1u2m vbn b1n2 vss sg13_lv_nmos w=0.3u l=10u
-xb1u3a b1n2 vbn b1u3m vss sg13_lv_nmos w=0.3u l=10u
-xb1u3b b1u3m vbn b1n3 vss sg13_lv_nmos w=0.3u l=10u
-xb1u4a b1n3 vbn b1u4m vss sg13_lv_nmos w=0.3u l=10u
-xb1u4b b1u4m vbn b1n4 vss sg13_lv_nmos w=0.3u l=10u
-xb1u5a b1n4 vbn b1u5m vss sg13_lv_nmos w=0.3u l=10u
-xb1u5b b1u5m vbn b1n5 vss sg13_lv_nmos w=0.3u l=10u
-xb1u6a b1n5 vbn b1u6m vss sg13_lv_nmos w=0.3u l=10u
-xb1u6b b1u6m vbn b1n6 vss sg13_lv_nmos w=0.3u l=10u
-xb1u7a b1n6 vbn b1u7m vss sg13_lv_nmos w=0.3u l=10u
-xb1u7b b1u7m vbn b1n7 vss sg13_lv_nmos w=0.3u l=10u
-xb1u8a b1n7 vbn b1u8m vss sg13_lv_nmos w=0.3u l=10u
-xb1u8b b1u8m vbn b1f vss sg13_lv_nmos w=0.3u l=10u
-xb1s b1f code1 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code1
-
-* --- bit 2: 4 unit cells in series (8 devices 0.3/10), 4 LSB = 250 pA
-xb2u1a iro vbn b2u1m vss sg13_lv_nmos w=0.3u l=10u
-xb2u1b b2u1m vbn b2n1 vss sg13_lv_nmos w=0.3u l=10u
-xb2u2a b2n1 vbn b2u2m vss sg13_lv_nmos w=0.3u l=10u
-xb2u2b b2u2m vbn b2n2 vss sg13_lv_nmos w=0.3u l=10u
-xb2u3a b2n2 vbn b2u3m vss sg13_lv_nmos w=0.3u l=10u
-xb2u3b b2u3m vbn b2n3 vss sg13_lv_nmos w=0.3u l=10u
-xb2u4a b2n3 vbn b2u4m vss sg13_lv_nmos w=0.3u l=10u
-xb2u4b b2u4m vbn b2f vss sg13_lv_nmos w=0.3u l=10u
-xb2s b2f code2 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code2
-
-* --- bit 3: 2 unit cells in series (4 devices 0.3/10), 8 LSB = 500 pA
-xb3u1a iro vbn b3u1m vss sg13_lv_nmos w=0.3u l=10u
-xb3u1b b3u1m vbn b3n1 vss sg13_lv_nmos w=0.3u l=10u
-xb3u2a b3n1 vbn b3u2m vss sg13_lv_nmos w=0.3u l=10u
-xb3u2b b3u2m vbn b3f vss sg13_lv_nmos w=0.3u l=10u
-xb3s b3f code3 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code3
-
-* --- bit 4: 1 unit cell in parallel, 16 LSB = 1 nA
-xb4u1a iro vbn b4u1m vss sg13_lv_nmos w=0.3u l=10u
-xb4u1b b4u1m vbn b4f vss sg13_lv_nmos w=0.3u l=10u
-xb4s b4f code4 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code4
-
-* --- bit 5: 2 unit cells in parallel, 32 LSB = 2 nA
-xb5u1a iro vbn b5u1m vss sg13_lv_nmos w=0.3u l=10u
-xb5u1b b5u1m vbn b5f vss sg13_lv_nmos w=0.3u l=10u
-xb5u2a iro vbn b5u2m vss sg13_lv_nmos w=0.3u l=10u
-xb5u2b b5u2m vbn b5f vss sg13_lv_nmos w=0.3u l=10u
-xb5s b5f code5 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code5
-
-* --- bit 6: 4 unit cells in parallel, 64 LSB = 4 nA
-xb6u1a iro vbn b6u1m vss sg13_lv_nmos w=0.3u l=10u
-xb6u1b b6u1m vbn b6f vss sg13_lv_nmos w=0.3u l=10u
-xb6u2a iro vbn b6u2m vss sg13_lv_nmos w=0.3u l=10u
-xb6u2b b6u2m vbn b6f vss sg13_lv_nmos w=0.3u l=10u
-xb6u3a iro vbn b6u3m vss sg13_lv_nmos w=0.3u l=10u
-xb6u3b b6u3m vbn b6f vss sg13_lv_nmos w=0.3u l=10u
-xb6u4a iro vbn b6u4m vss sg13_lv_nmos w=0.3u l=10u
-xb6u4b b6u4m vbn b6f vss sg13_lv_nmos w=0.3u l=10u
-xb6s b6f code6 foot vss sg13_lv_nmos w=0.3u l=0.13u
-* switch 0.3/0.13 at the foot, gate code6
-
-* --- bit 7: 8 unit cells in parallel, 128 LSB = 8 nA
-xb7u1a iro vbn b7u1m vss sg13_lv_nmos w=0.3u l=10u
-xb7u1b b7u1m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u2a iro vbn b7u2m vss sg13_lv_nmos w=0.3u l=10u
-xb7u2b b7u2m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u3a iro vbn b7u3m vss sg13_lv_nmos w=0.3u l=10u
-xb7u3b b7u3m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u4a iro vbn b7u4m vss sg13_lv_nmos w=0.3u l=10u
-xb7u4b b7u4m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u5a iro vbn b7u5m vss sg13_lv_nmos w=0.3u l=10u
-xb7u5b b7u5m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u6a iro vbn b7u6m vss sg13_lv_nmos w=0.3u l=10u
-xb7u6b b7u6m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u7a iro vbn b7u7m vss sg13_lv_nmos w=0.3u l=10u
-xb7u7b b7u7m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7u8a iro vbn b7u8m vss sg13_lv_nmos w=0.3u l=10u
-xb7u8b b7u8m vbn b7f vss sg13_lv_nmos w=0.3u l=10u
-xb7s b7f code7 foot vss sg13_lv_nmos w=0.5u l=0.13u
-* switch 0.5/0.13 at the foot, gate code7
-
+.subckt trim_dac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vcas en_b vdda vss
+* Net current sunk from iro: (code-128)*I_LSB, I_LSB = 93.75 pA = 1.5*I_T/256 at
+* I_T = 16 nA (range +-75 % of I_T, design review R25). Every sink runs all the
+* time and is steered to iro or to vdda (R19): the first cut's foot switches at
+* V_GS = 0 leaked as much as the small bits at fast_hot.
+* Unit cell U: two series nFETs on vbn (the bias block's vbn_dac), 1.5 nA = 16 LSB.
+* Each bit sits under its own cascode on vcas, sized in proportion to the bit's
+* current, so every cell sees the V_DS of the bias block's reference cells (about
+* 0.2 V) at every corner and code; uncascoded, the cells at V(iro) ran 16 % above
+* the reference at fast_hot. Bits 4..7 are 1, 2, 4, 8 U in parallel; bits 3..0 are 2, 4, 8, 16 U
+* in series (a series stack of equal devices on one gate is one device of the
+* summed length in weak inversion). One device per instance (no m=), so each has
+* its own mismatch draw.
+* Steering: per bit an nFET to iro (gate code_k) and an nFET to vdda (gate the
+* code's complement). The complements come from inverters on vdda whose supply is
+* cut in power-down, so their off nFETs cannot leak there.
+xpse psrc en_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* enable: on it drops microvolts at 12 nA
+xpo iro vbp psrc vdda sg13_lv_pmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
+* offset source, 1.2 PU on the hub: 12 nA = 128 I_LSB, the same copy ratio as the
+* bias block's vbn_dac feed, so it follows bit 7 over the corners
+xden vdi en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* inverter supply switch: in power-down the off nFETs below see no supply
+xip0 cb0 code0 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin0 cb0 code0 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip1 cb1 code1 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin1 cb1 code1 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip2 cb2 code2 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin2 cb2 code2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip3 cb3 code3 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin3 cb3 code3 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip4 cb4 code4 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin4 cb4 code4 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip5 cb5 code5 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin5 cb5 code5 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip6 cb6 code6 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin6 cb6 code6 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xip7 cb7 code7 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin7 cb7 code7 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* inverters: code complements on vdda; long devices keep the off leak under
+* 1 nA at fast_hot (and a pFET at 0.1 V of V_SG, vddd below vdda, under 0.3 nA)
+* --- bit 0: 16 U in series, 1 LSB
+xb0u0 c0 vbn b0s1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u1 b0s1 vbn b0s2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u2 b0s2 vbn b0s3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u3 b0s3 vbn b0s4 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u4 b0s4 vbn b0s5 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u5 b0s5 vbn b0s6 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u6 b0s6 vbn b0s7 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u7 b0s7 vbn b0s8 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u8 b0s8 vbn b0s9 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u9 b0s9 vbn b0s10 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u10 b0s10 vbn b0s11 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u11 b0s11 vbn b0s12 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u12 b0s12 vbn b0s13 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u13 b0s13 vbn b0s14 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u14 b0s14 vbn b0s15 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u15 b0s15 vbn b0s16 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u16 b0s16 vbn b0s17 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u17 b0s17 vbn b0s18 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u18 b0s18 vbn b0s19 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u19 b0s19 vbn b0s20 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u20 b0s20 vbn b0s21 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u21 b0s21 vbn b0s22 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u22 b0s22 vbn b0s23 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u23 b0s23 vbn b0s24 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u24 b0s24 vbn b0s25 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u25 b0s25 vbn b0s26 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u26 b0s26 vbn b0s27 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u27 b0s27 vbn b0s28 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u28 b0s28 vbn b0s29 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u29 b0s29 vbn b0s30 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u30 b0s30 vbn b0s31 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb0u31 b0s31 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc0 m0 vcas c0 vss sg13_lv_nmos w=0.15u l=32u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs0n iro code0 m0 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs0f vdda cb0 m0 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 1: 8 U in series, 2 LSB
+xb1u0 c1 vbn b1s1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u1 b1s1 vbn b1s2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u2 b1s2 vbn b1s3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u3 b1s3 vbn b1s4 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u4 b1s4 vbn b1s5 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u5 b1s5 vbn b1s6 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u6 b1s6 vbn b1s7 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u7 b1s7 vbn b1s8 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u8 b1s8 vbn b1s9 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u9 b1s9 vbn b1s10 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u10 b1s10 vbn b1s11 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u11 b1s11 vbn b1s12 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u12 b1s12 vbn b1s13 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u13 b1s13 vbn b1s14 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u14 b1s14 vbn b1s15 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb1u15 b1s15 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc1 m1 vcas c1 vss sg13_lv_nmos w=0.15u l=16u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs1n iro code1 m1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs1f vdda cb1 m1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 2: 4 U in series, 4 LSB
+xb2u0 c2 vbn b2s1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u1 b2s1 vbn b2s2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u2 b2s2 vbn b2s3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u3 b2s3 vbn b2s4 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u4 b2s4 vbn b2s5 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u5 b2s5 vbn b2s6 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u6 b2s6 vbn b2s7 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb2u7 b2s7 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc2 m2 vcas c2 vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs2n iro code2 m2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs2f vdda cb2 m2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 3: 2 U in series, 8 LSB
+xb3u0 c3 vbn b3s1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb3u1 b3s1 vbn b3s2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb3u2 b3s2 vbn b3s3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb3u3 b3s3 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc3 m3 vcas c3 vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs3n iro code3 m3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs3f vdda cb3 m3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 4: 1 U, 16 LSB
+xb4p0a c4 vbn b4p0 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb4p0b b4p0 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc4 m4 vcas c4 vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs4n iro code4 m4 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs4f vdda cb4 m4 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 5: 2 U in parallel, 32 LSB
+xb5p0a c5 vbn b5p0 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb5p0b b5p0 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb5p1a c5 vbn b5p1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb5p1b b5p1 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc5 m5 vcas c5 vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs5n iro code5 m5 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs5f vdda cb5 m5 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- bit 6: 4 U in parallel, 64 LSB
+xb6p0a c6 vbn b6p0 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p0b b6p0 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p1a c6 vbn b6p1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p1b b6p1 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p2a c6 vbn b6p2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p2b b6p2 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p3a c6 vbn b6p3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb6p3b b6p3 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc6 m6 vcas c6 vss sg13_lv_nmos w=0.6u l=2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xs6n iro code6 m6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs6f vdda cb6 m6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* --- bit 7: 8 U in parallel, 128 LSB
+xb7p0a c7 vbn b7p0 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p0b b7p0 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p1a c7 vbn b7p1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p1b b7p1 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p2a c7 vbn b7p2 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p2b b7p2 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p3a c7 vbn b7p3 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p3b b7p3 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p4a c7 vbn b7p4 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p4b b7p4 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p5a c7 vbn b7p5 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p5b b7p5 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p6a c7 vbn b7p6 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p6b b7p6 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p7a c7 vbn b7p7 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xb7p7b b7p7 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xc7 m7 vcas c7 vss sg13_lv_nmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
+xs7n iro code7 m7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs7f vdda cb7 m7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* cascodes: W/L in proportion to the bit current (1.2 NU at 12 nA), so all sit at
+* one V_GS. steering switches: the smallest widths that carry the bit (their gate current
+* on iro is then 1-3 pA at fast_hot, under 0.03 LSB a switch)
+* --- wire loads (schematic estimate, 0.1 fF/um of minimum metal: the iro bus
+* through the 8 bits, 80 um; the vbn and code lines, 60 um each)
+cw1 iro vss 8f
+cw2 vbn vss 6f
 .ends trim_dac
