@@ -13,16 +13,14 @@ xmf3 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * --- amplifier: pFET input on iro, self-cascoded, into cascoded NU loads
 xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * enable: opens the amplifier's supply in power-down
-xmpi0 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmpi1 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmpi2 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmpi3 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmpi4 pim iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi0 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi1 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi2 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi3 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi4 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * input: strongly inverted at 28 nA a finger, so its V_SG (0.6-0.75 V) follows the
 * follower's V_GS over the corners and vout sits about vdda - 0.52 V everywhere;
 * short fingers at high current keep the gate capacitance on iro small
-xmps vout iro pim vdda sg13_lv_pmos w=28u l=1u ad=9.52p as=9.52p pd=56.7u ps=56.7u
-* self-cascode: wide, so the input devices keep most of their V_SD
 xmnl0 nc0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmc0 vout vcas nc0 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnl1 nc1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -59,11 +57,11 @@ xcfb vfb2 vout cap_cmim w=14.1u l=14.1u
 * C_fb2, 0.3 pF (top plate on vfb2): V_off/tau_adapt = I_leak/C_fb2, so with tau >=
 * 20 ms and V_off <= 2 mV the leakage budget is 30 fA; release step q/C_fb2 and
 * kT/C (1 mV) shrink with it
-xcin0 vfb2 vss cap_cmim w=34.5u l=34.5u
-xcin1 vfb2 vss cap_cmim w=34.5u l=34.5u
-xcin2 vfb2 vss cap_cmim w=34.5u l=34.5u
+xcin0 vfb2 vss cap_cmim w=35.5u l=35.5u
+xcin1 vfb2 vss cap_cmim w=35.5u l=35.5u
+xcin2 vfb2 vss cap_cmim w=35.5u l=35.5u
 * C_in2 in three squares: ratio 19, for A2_eff >= 15 with the amplifier's finite gain
-xma vout vfb2 vout vout sg13_lv_pmos w=1.8u l=1.8u ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xma vout vfb2 vout vout sg13_lv_pmos w=2.1u l=2.1u ad=0.714p as=0.714p pd=4.88u ps=4.88u
 * adaptive element: a pFET's gate-oxide conductance, gate on vfb2, channel and well
 * on vout; sized for tau_adapt >= 20 ms at fast_hot, where it conducts most
 xsw vfb2 sg vout vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
@@ -88,9 +86,8 @@ xrf3 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrf4 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * five fingers equal to Mfb2's, drains on vt too
 xrpe rps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrpi0 rpim rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xrpi1 rpim rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xrps vt rin rpim vdda sg13_lv_pmos w=11.2u l=1u ad=3.81p as=3.81p pd=23.1u ps=23.1u
+xrpi0 vt rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xrpi1 vt rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * replica amplifier: two input fingers at the main's 28 nA a finger. It drives vt,
 * the followers' drain node, and supplies I_r + I_d + I_in (56 nA at I_in = I_T),
 * so its input's V_SG also follows I_in: vout - vref moves by about 75 mV per
