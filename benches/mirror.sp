@@ -2,11 +2,14 @@ mirror bench: gain over the iro window at 12, 16 and 24 nA, isum level, power-do
 * isum is fed by an ideal sink (the antibumps' summed current: 0.75, 1 and 1.5 times
 * the nominal 16 nA, the range over the stimuli and mismatch), iro is held by a
 * source; gain = I(iro)/I(isum). The iro window is the readout's input level over
-* its operating range and the supply: vdda - 0.8 V to vdda - 0.55 V.
+* its operating range and the supply: vdda - 0.8 V to vdda - 0.55 V. Power-down:
+* en_b = vdda, isum pulled down through 100 Mohm (the off antibump legs' leakage),
+* the mirror's own vdda current and the current its gates draw from en_b.
 .param ibg=1n
 .param isu=16n viro=0.675 enb=0
 vdd vdda 0 {vdd}
 venb en_b 0 {enb*vdd}
+rleg isum 0 {1e18-enb*(1e18-1e8)}
 iis isum 0 {isu}
 viro iro 0 {vdd-viro}
 xm isum iro en_b vdda 0 mirror
@@ -43,8 +46,12 @@ print isum_v
 alterparam enb=1
 alterparam isu=0
 reset
-op
-let i_pd_na = -1e9*i(vdd)
-print i_pd_na
+tran 1u 200u
+meas tran ipdm avg i(vdd) from=100u to=200u
+meas tran ipde avg i(venb) from=100u to=200u
+let i_pd_na = -1e9*ipdm
+let i_pd_enb_na = -1e9*ipde
+let i_pd_share_na = i_pd_na + abs(i_pd_enb_na)
+print i_pd_na i_pd_enb_na i_pd_share_na
 .endc
 .end

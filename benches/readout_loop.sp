@@ -8,9 +8,13 @@ readout_loop bench: reset-mode settling, release step, A2_eff, overshoot, replic
 *  tran:       wake from power-down (en at 20 us, reset), +40 % at 0.5 ms in reset (a
 *              SAR step of 64 LSB) and back at 0.8 ms, release at 1.5 ms, +10 % at 2 ms
 *              in normal mode, -20 % at 3 ms
+*  tran, pd:   en = 0 throughout: the readout's own vdda current (its supply is apart
+*              from the bias block's) and the current its gates draw from en_b and rst_b
+*              (each from its own source), at fast_hot the power-down share (R18, R24)
 .param ibg=1n
 .param ten=20u en0=0 rst1=1 stp=1
 vdd vdda 0 {vdd}
+vddr vddr 0 {vdd}
 vhost vhost 0 {vdd}
 iib vhost ibias dc 20n
 ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
@@ -24,11 +28,12 @@ vst st 0 pwl(0 {stp} 0.5m {stp} {0.5m+1u} 1.4 0.8m 1.4 {0.8m+1u} 1 2m 1 {2m+1u} 
 + 3m 1.1 {3m+1u} 0.88)
 bin iro 0 i = -1.6*i(vmeas)*v(st)
 cload vout 0 1p
-xdut iro vout vref rst_b en_b vcasn vbn_ab vdda 0 readout
+venbr enbr 0 pwl(0 {(1-en0)*vdd} {ten} {(1-en0)*vdd} {ten+10n} 0)
+xdut iro vout vref rst_b enbr vcasn vbn_ab vddr 0 readout
 
 .control
 * ---- reset-mode DC at I_T and at 1.1 I_T ----
-save v(vout) v(vref) v(iro) v(xdut.vt) v(xdut.rin) i(vdd) i(vmeas)
+save v(vout) v(vref) v(iro) v(xdut.vt) v(xdut.rin) i(vddr) i(vmeas) i(venbr) i(vrstb)
 alterparam en0=1
 alterparam rst1=1
 alterparam stp=1.1
@@ -90,8 +95,21 @@ let pm_deg = 180/3.14159265*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
 print pm_deg
 meas tran vmin min v(vout) from=3m to=3.5m
 let swing_dn_mv = 1e3*(n1 - vmin)
-meas tran iact avg i(vdd) from=1.3m to=1.49m
+meas tran iact avg i(vddr) from=1.3m to=1.49m
 let i_active_na = -1e9*iact
 print swing_dn_mv i_active_na
+* ---- power-down: en = 0 (the en0 = 0 PWLs stay low), reset held (rst_b = 0) ----
+alterparam ten=1
+alterparam rst1=1
+reset
+tran 1u 200u 0 2u uic
+meas tran ipdv avg i(vddr) from=100u to=200u
+meas tran ipdb avg i(venbr) from=100u to=200u
+meas tran ipdr avg i(vrstb) from=100u to=200u
+let i_pd_na = -1e9*ipdv
+let i_pd_enb_na = -1e9*ipdb
+let i_pd_rstb_na = -1e9*ipdr
+let i_pd_share_na = i_pd_na + abs(i_pd_enb_na) + abs(i_pd_rstb_na)
+print i_pd_na i_pd_enb_na i_pd_rstb_na i_pd_share_na
 .endc
 .end

@@ -8,10 +8,11 @@
 * with a stacked-diode cascode. Here both nFETs sit under equal cascodes at the
 * same V_DS (about 0.17 V, from a local cascode bias), and a follower from the
 * diode side's drain drives their common gate, as the bias block's references do.
-xs1 sp1 en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs1 sp1 en_b vdda vdda sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * diode-side switch: opens the isum branch in power-down (the antibump outer legs'
-* off current then has no supply); a few tenths of a mV drop at 16 nA
-xs2 sp2 en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* off current then has no supply); long and narrow for its off leakage at fast_hot,
+* still under 1 mV of drop at 24 nA
+xs2 sp2 en_b vdda vdda sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * copy-side switch, equal to xs1 so both sources see the same drop
 xp1a isum isum sp1 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 xp1b isum isum sp1 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
@@ -49,7 +50,7 @@ xn2 x2 nd vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * output device, equal to xn1
 xf fd ny nd vss sg13_lv_nmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * follower: its V_GS keeps ny above the cascode source at every corner
-xfs fd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfs fd en_b vdda vdda sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * follower supply switch
 xld nd nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * load diode, a quarter of xn1 (4 nA): pulls nd down in power-down
