@@ -18,6 +18,7 @@ xmpi1 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u p
 xmpi2 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpi3 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpi4 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpi5 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * input: strongly inverted at 28 nA a finger, so its V_SG (0.6-0.75 V) follows the
 * follower's V_GS over the corners and vout sits about vdda - 0.52 V everywhere;
 * short fingers at high current keep the gate capacitance on iro small
@@ -49,7 +50,13 @@ xmnl12 nc12 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xmc12 vout vcas nc12 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnl13 nc13 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmc13 vout vcas nc13 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* loads: 14 NU under NU cascodes (10 nA each): the amplifier current sets the
+xmnl14 nc14 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc14 vout vcas nc14 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl15 nc15 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc15 vout vcas nc15 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl16 nc16 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc16 vout vcas nc16 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* loads: 17 NU under NU cascodes (10 nA each): the amplifier current sets the
 * reset-mode settling after a code step (C_in2 and the 1 pF load on vout) within
 * a SAR bit
 * --- divider
