@@ -15,6 +15,8 @@ iibias vhost ibias {ibias_val}
 * power-down and reset of the FSM before 0.1 ms).
 vclk clks 0 pulse(0 {vddd} 15.26u {tclk_edge} {tclk_edge} {15.2588u-tclk_edge} 30.518u)
 rclk clks clk 1k
+* the host's route to the clock pin, about 1.5 mm at 0.12 fF/um (an estimate)
+cclk clk 0 185f
 ven en 0 pwl(0 0 0.1m 0 0.10001m {vddd})
 vrstn rst_n 0 {vddd}
 

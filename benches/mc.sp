@@ -30,7 +30,9 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 vdda vdda 0 {vdd}
 vhost vhost 0 {vdd}
 iibias vhost ibias 20n
-ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vddd})
+* en0 = 1 starts the run active, in reset, from its operating point (SAR trials)
+.param en0=0
+ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 * trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
@@ -205,12 +207,19 @@ print pm_ratio
 print peak_min_mv
 print baseline_pre_mv
 
-* ---- 2. the SAR: one short wake-up a bit, readout in reset, one evaluation.
-* The search state lives in the const plot; each trial's plot is destroyed.
+* ---- 2. the SAR: one short run a bit, readout in reset, one evaluation
+* Each trial starts active and in reset from its operating point, releases
+* rst_pr at 10 us and evaluates after SETTLE (4 cycles) and the cycle in which
+* the trial bit is set, as the FSM does. The search state lives in the const
+* plot; each trial's plot is destroyed.
 destroy all
 setplot const
 alterparam stim = 0
 alterparam trro_on = 0
+alterparam en0 = 1
+alterparam trpr = 10e-6
+let tck = 10e-6 + 5*tcyc
+alterparam tck = $&tck
 let code = 0
 let bit = 128
 let tread = tck + tcyc - 1e-6
@@ -250,7 +259,10 @@ repeat 8
   let rest = floor(rest/2)
   let j = j + 1
 end
+* started as the trials, the readout released after SAR and HOLD
 alterparam trro_on = 1
+let trro = 10e-6 + 21*tcyc
+alterparam trro = $&trro
 reset
 save v(vout) v(vref)
 let trun = trro + 0.3e-3

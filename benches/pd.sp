@@ -13,6 +13,8 @@ vhost vhost 0 {vdd}
 iibias vhost ibias 20n
 vclk clks 0 pulse(0 {vddd} 15.26u {tclk_edge} {tclk_edge} {15.2588u-tclk_edge} 30.518u)
 rclk clks clk 1k
+* the host's route to the clock pin, about 1.5 mm at 0.12 fF/um (an estimate)
+cclk clk 0 185f
 ven en 0 0
 vrstn rst_n 0 {vddd}
 

@@ -146,3 +146,19 @@ each block. Figures name the run that made them.
   of two 0.15/2 1.3 nA; a 0.3/0.5 pFET 0.08 nA). Fix: no SR latch (cal_fsm samples cmp at the
   edge that ends the evaluation cycle, while the StrongARM still holds its decision), one output
   inverter a side and a clock inverter, each nFET side a stack of two 0.15/2: 4.6 nA at fast_hot.
+
+## Clock input and channel run time (second round, lead)
+
+- A buf_4 at the clock pin, the bench's clock with 2 ns edges through 1 kOhm and 15 fF of pin
+  wire load: the channel transient stopped with "timestep too small" at a clock edge (trouble
+  with node clk) at 0.55-1.19 ms, at reltol 1e-4 and 1e-3, and with 50 fF. The pin node, fed
+  through 1 kOhm, has a time constant of tens of ps against the 2 ns edge; at an edge where the
+  FSM switches, Newton failed there. With the host's route to the pin in the bench (185 fF, a
+  1.5 mm route) the sequence ran (rst_pr at 18.2, rst_ro at 39.2, done at 41.2 cycles). The same
+  deck with an ideal 2 ns edge at the pin also ran.
+- The 2 ns edges cost time points: 1.45 ms of channel took 453-467 s (7300-8000 points), where
+  0.2 ns edges had taken about 8 minutes for 2.9 ms. 25 stdcell flops toggling alone cost 89 s a
+  millisecond (about 120 points an edge at reltol 1e-4; 2100 at reltol 1e-3 but no faster, the
+  Newton iterations grow). Fix: a latch clock gate (lgcp_1) behind the input buffer passes the
+  clock only while en = 1 and done = 0, so no flop toggles in power-down or after DONE (the
+  product draws less vddd current there too).
