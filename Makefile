@@ -49,5 +49,11 @@ pending:
 	@echo "== signoff/pending: unmet rows and what is not built yet =="
 	@cat signoff/pending
 
+# The drawn fa_ab_array (KLayout, the kit's PCells): build/layout/fa_ab_array.gds and
+# its picture doc/fa_ab_array.png.
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fa_ab_array.py
+
 clean:
 	rm -rf build

@@ -188,15 +188,15 @@ P = 43.0          # pitch of the halves (the follower's width)
 
 # ---------------------------------------------------------------------------
 # follower half (fa_ota k): pins leave at its bottom edge (the channel side)
-FA_PINS = {'vbn': 2.54, 'vin': 14.0, 'vavg': 23.0}   # Metal3 drop x
+FA_PINS = {'vbn': 2.54, 'vin': 14.0, 'vavg': 40.0}   # Metal3 drop x
 
 
 def draw_fa(c):
     ptap(c, 0.0, P, 0.0)                                  # vss rail
     ntap(c, 0.3, 37.0, 14.4)                              # vdda rail in the well
     box(c, L_M1, 0.0, 14.47, P, 14.83)                    # rail on to the next half
-    box(c, L_NW, 0.0, 7.6, 37.3, 15.3)
-    box(c, L_PSD, 0.82, 8.3, 22.16, 13.9)                 # one pSD over the four pFETs
+    box(c, L_NW, 0.0, 7.6, 37.4, 15.3)
+    box(c, L_PSD, 0.82, 8.3, 37.16, 13.9)                 # one pSD over the four pFETs
     m5 = Dev(c, 'nmos', 1.0, 2.0, 1.2, 1.4)              # tail
     m1 = Dev(c, 'nmos', 0.75, 36.0, 0.5, 3.6)            # + input, lower
     m2 = Dev(c, 'nmos', 0.75, 36.0, 0.5, 6.0)            # - input, lower
@@ -204,8 +204,8 @@ def draw_fa(c):
     m2c = Dev(c, 'nmos', 8.0, 1.0, 40.3, 3.6)            # - input, upper
     m4 = Dev(c, 'pmos', 1.25, 15.0, 1.0, 8.6)            # mirror output, lower
     m3 = Dev(c, 'pmos', 1.25, 15.0, 1.0, 11.2)           # mirror diode, lower
-    m3c = Dev(c, 'pmos', 5.0, 1.0, 18.0, 8.6)            # mirror diode, upper
-    m4c = Dev(c, 'pmos', 5.0, 1.0, 20.3, 8.6)            # mirror output, upper
+    m3c = Dev(c, 'pmos', 5.0, 1.0, 33.0, 8.6)            # mirror diode, upper
+    m4c = Dev(c, 'pmos', 5.0, 1.0, 35.3, 8.6)            # mirror output, upper
     # vss: tail source to the rail
     m1v(c, m5.cols[0], 0.3, m5.y)
     # vbn: tail gate, down to the channel
@@ -233,7 +233,7 @@ def draw_fa(c):
     via1(c, m2c.cols[0], m2.y + 0.375)
     m2h(c, m2.y + 0.375, m2.cols[1], m2c.cols[0])
     # vavg: xm2 gate, xm2c gate and drain, xm4c drain
-    p2 = m2.gate_pad('b', cx=21.83)
+    p2 = m2.gate_pad('b', cx=36.14)
     p2c = m2c.gate_pad('b')
     box(c, L_M1, p2c[0] - 0.15, p2c[1] - 0.16, m2c.cols[1] + 0.08, p2c[1] + 0.16)
     m1v(c, m2c.cols[1], p2c[1], m2c.y)
@@ -242,6 +242,7 @@ def draw_fa(c):
     m2h(c, p2[1], p2[0], m2c.cols[1])
     via1(c, m4c.cols[1], 9.4)
     m2v(c, p2[0], p2[1], 9.4)
+    m2h(c, 9.4, p2[0], m4c.cols[1])
     via2(c, FA_PINS['vavg'], p2[1])
     m3v(c, FA_PINS['vavg'], -0.5, p2[1])
     # vdda: mirror sources to the well tie
@@ -452,12 +453,11 @@ for k in range(8):
     ab_cells.append(c)
 xcf, ycf, _ = gate_centroid(fa_cells[0])
 xca, yca, _ = gate_centroid(ab_cells[0])
-print('centroids', xcf, ycf, xca, yca)
 
 # channel tracks (Metal2, y from the centre), bottom to top; the spine at the centre
 TRACKS = ['vbn_ab', 'vcas', 'vdda', 'vrcp7', 'vrcp6', 'vrcp5', 'vrcp4', 'isum', 'vavg',
           'vrcp3', 'vrcp2', 'vrcp1', 'vrcp0', 'vbn_fa']
-TP = 0.7
+TP = 1.0
 TY = {n: (i - (len(TRACKS) - 1) / 2.0) * TP for i, n in enumerate(TRACKS)}
 y_hi, y_lo = max(TY.values()), min(TY.values())
 # the two rows' centroids stand at +yc and -yc: the channel fits between their edges
@@ -584,5 +584,5 @@ if os.environ.get('FA_AB_NO_PNG') != '1':
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 1600, 520)
+    view.save_image(PNG, 1600, 260)
     print('picture: %s' % PNG)
