@@ -454,12 +454,17 @@ for k in range(8):
 xcf, ycf, _ = gate_centroid(fa_cells[0])
 xca, yca, _ = gate_centroid(ab_cells[0])
 
-# channel tracks (Metal2, y from the centre), bottom to top; the spine at the centre
-TRACKS = ['vbn_ab', 'vcas', 'vdda', 'vrcp7', 'vrcp6', 'vrcp5', 'vrcp4', 'isum', 'vavg',
-          'vrcp3', 'vrcp2', 'vrcp1', 'vrcp0', 'vbn_fa']
+# channel tracks (Metal2, y from the centre), bottom to top. Every vrcp track runs the
+# full length between two vss shields, so all eight inputs see the same wire load and
+# none couples to another; the spine (isum, vavg) at the centre, a free slot between.
+S = 'shield'
+TRACKS = ['vbn_ab', 'vcas', 'vdda', S, 'vrcp7', S, 'vrcp6', S, 'vrcp5', S, 'vrcp4', S,
+          'isum', None, 'vavg', S, 'vrcp3', S, 'vrcp2', S, 'vrcp1', S, 'vrcp0', S, 'vbn_fa']
 TP = 1.0
-TY = {n: (i - (len(TRACKS) - 1) / 2.0) * TP for i, n in enumerate(TRACKS)}
-y_hi, y_lo = max(TY.values()), min(TY.values())
+TYS = [(n, (i - (len(TRACKS) - 1) / 2.0) * TP) for i, n in enumerate(TRACKS) if n]
+TY = dict((n, y) for n, y in TYS if n != S)
+SHIELDS = [y for n, y in TYS if n == S]
+y_hi, y_lo = max(y for n, y in TYS), min(y for n, y in TYS)
 # the two rows' centroids stand at +yc and -yc: the channel fits between their edges
 yc = max(ycf + 0.6 + y_hi + 0.6, AB_TOP + 0.6 - yca - y_lo + 0.6)
 yc = round(yc + 0.005, 2)
@@ -505,11 +510,18 @@ box(TOP, L_M1, X0, Y_FA + 14.47, fa_x[0] - DW, Y_FA + 14.83)
 box(TOP, L_M1, fa_x[-1] + P + DW, Y_FA + 14.47, X1, Y_FA + 14.83)
 
 # channel tracks, the full length of the array
+# (the vrcp tracks run the full length, so every sector's input sees the same wire; the
+# spine ends at its last drops)
+SPINE = ('vavg', 'isum')
 for n, y in TY.items():
+    if n not in SPINE:
+        m2h(TOP, y, X0 + 0.3, X1 - 0.3)
+for y in SHIELDS:
     m2h(TOP, y, X0 + 0.3, X1 - 0.3)
 
 # drops and risers (Metal3) from the halves to their tracks
 DROPS = []                          # (x, y_from, y_to) for the collision check
+SPAN = {}
 for k in range(8):
     ox, oy = PLACE['half_fa_%d' % k]
     for pin, track in (('vbn', 'vbn_fa'), ('vin', 'vrcp%d' % k), ('vavg', 'vavg')):
@@ -524,6 +536,10 @@ for k in range(8):
         m3v(TOP, x, oy + AB_TOP + 0.5, TY[track])
         via2(TOP, x, TY[track])
         DROPS.append((x, oy + AB_TOP + 0.5, TY[track]))
+for n in SPINE:
+    xs = [d[0] for d in DROPS if TY[n] in (d[1], d[2])]
+    SPAN[n] = (min(xs) - 0.2, max(xs) + 0.2)
+    m2h(TOP, TY[n], SPAN[n][0], SPAN[n][1])
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
         if abs(a[0] - b[0]) < 0.2 + 0.21 + 0.01:
@@ -546,6 +562,8 @@ for xs in (X0 + 0.8, X1 - 0.8):
     rail_via(xs, ya)
     rail_via(xs, yb)
     m3v(TOP, xs, ya, yb)
+    for y in SHIELDS:
+        via2(TOP, xs, y)
 for xs in (X0 + 1.7, X1 - 1.7):
     yt = Y_FA + 14.65
     via1(TOP, xs - 0.45, yt)
@@ -558,7 +576,7 @@ for xs in (X0 + 1.7, X1 - 1.7):
 PORTS = ['vrcp%d' % k for k in range(8)] + ['vavg', 'isum', 'vbn_fa', 'vbn_ab', 'vcas',
                                            'vdda']
 for n in PORTS:
-    x, y = X0 + 2.5, TY[n]
+    x, y = (SPAN[n][0] + 0.3 if n in SPAN else X0 + 2.5), TY[n]
     box(TOP, L_M2P, x - 0.3, y - 0.1, x + 0.3, y + 0.1)
     TOP.shapes(L_M2P).insert(pya.Text(n, pya.Trans(q(x), q(y))))
 x, y = X0 + 2.5, Y_FA + 0.25
