@@ -1,4 +1,4 @@
-fa_ab_array alone: common-mode share of I_sum, follower offset, vavg time constant
+fa_ab_array alone: common-mode share of I_sum, follower offset, vavg step
 .param ibg=1n
 
 vdd vdda 0 {vdd}
@@ -54,5 +54,8 @@ let lvl = va0 + 0.632*(va1 - va0)
 meas tran t63 when va=lvl rise=1
 let tau_vavg_us = (t63 - 5u)*1e6
 echo "tau_vavg_us = $&tau_vavg_us"
+meas tran vamax max va from=5u to=30u
+let ov_vavg_pct = 100*(vamax - va1)/(va1 - va0)
+echo "ov_vavg_pct = $&ov_vavg_pct"
 .endc
 .end

@@ -63,6 +63,31 @@ each block. Figures name the run that made them.
   change was kept: the diode-side pFET switch gated by en_b (the mirror's power-down current at
   fast_hot from 4 nA to 0.64 nA).
 
+### Layout (fa_ab_array, layout/fa_ab_array.py)
+
+- The script took a multi-finger PCell's w as its finger width: the middle devices (w 1.2 um,
+  three 0.4 um fingers) got their source and drain links and top gate pads 0.8 um too high, and
+  LVS found every vrcp port shorted to vavg (v1 and v2 joined in each antibump half). Fix: the
+  finger is w/ng high.
+- The follower's vin drop (Metal3) fell on the same x as the antibump row's v1 riser; the
+  script's own collision check stopped the build. Fix: the drop moved along its track.
+- LVS: six of the eight follower wells not on vdda: the well-tie Metal1 stopped 0.3 um short of
+  the next half. Fix: the rail spans the whole pitch.
+- DRC: pSD of the two pFET cascodes 0.26 um apart (pSD.b, 0.31), Metal2 area and notch at the
+  cascode-gate via stack (M2.d, M2.b), tie strips at the array ends not enclosed by pSD
+  (pSD.c1). Fixes: one pSD over the follower's four pFETs, a larger Metal2 pad, pSD 0.1 um past
+  the strip ends.
+- First extraction: vavg carried 315 fF of wiring and tau_vavg (benches/array.sp) was 1.43 /
+  1.38 / 1.39 us at typ / slow_cold / fast_hot and 1.51 us at ss_hot (fa_tau_vavg limit 1.5 us;
+  schematic 0.84 / 0.83 / 0.80 us, 0.96 us at ss_hot). isum lay next to vavg (33 fF between
+  them) and vrcp0 next to vbn_fa (31 fF), with 0.7 um track pitch. Moving the pFET cascodes
+  beside the input cascodes (vavg's local Metal2 from 20 to 6 um a follower) and a 1.0 um pitch
+  gave 1.34 us at typ; vss shields between all vrcp tracks and a free slot between isum and vavg
+  then gave 1.05 / 1.04 / 1.00 us and 1.20 us at ss_hot, with vavg at 283 fF. A second free
+  slot between isum and vavg changed nothing (1.0506 against 1.0512 us), so the step came with
+  the shields; which coupling (vrcp0 into the bias line or into vavg) slowed vavg was not
+  separated by a run.
+
 ## bias, trim_dac, strongarm, cal_fsm
 
 - NU diode lines against units at V_DS 0.3 V: the lv nFET's current rises about 25 % from V_DS
