@@ -1,20 +1,8 @@
-* fa_ab_array: the eight follower-aggregator / antibump pairs (specring leaf
-* signoff cell; drawn common-centroid later, so the device list is regular:
-* pair k = fa_ota k + antibump k, in sector order).
-*
-* fa_ota k:   vin = vrcp_k, output on vavg (the eight outputs tied: the mean)
-* antibump k: v1 = vrcp_k, v2 = vavg, outer legs to isum, middle leg to vdda
-*
-* Current (typ): 8 x 10 nA (fa_ota) + 8 x 10 nA (antibump) = 160 nA.
-*
-* ports: vrcp0..vrcp7 (photoreceptor outputs), vavg (the mean), isum (summed
-*        outer-leg current, into the mirror's pFET diode), vbn_fa, vbn_ab (NU
-*        lines), vcas (cascode line, vcasn), vdda, vss
-.include fa_ota.sp
-.include antibump.sp
-
 .subckt fa_ab_array vrcp0 vrcp1 vrcp2 vrcp3 vrcp4 vrcp5 vrcp6 vrcp7 vavg isum
 + vbn_fa vbn_ab vcas vdda vss
+* pair k: follower k (input vrcp_k, output on vavg, so vavg is the mean) and antibump k
+* (v1 = vrcp_k, v2 = vavg, outer legs into isum, middle leg to vdda); drawn as the
+* common-centroid array of the architecture (Revision 2, Drawn core), no wire loads here
 xfa0 vrcp0 vavg vbn_fa vdda vss fa_ota
 xab0 vrcp0 vavg isum vdda vbn_ab vcas vss antibump
 xfa1 vrcp1 vavg vbn_fa vdda vss fa_ota
@@ -32,3 +20,5 @@ xab6 vrcp6 vavg isum vdda vbn_ab vcas vss antibump
 xfa7 vrcp7 vavg vbn_fa vdda vss fa_ota
 xab7 vrcp7 vavg isum vdda vbn_ab vcas vss antibump
 .ends fa_ab_array
+.include fa_ota.sp
+.include antibump.sp
