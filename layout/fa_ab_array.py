@@ -13,12 +13,14 @@
 # below, so that the row order read on is A..H H..A and each cell's two halves lie
 # point-symmetric about the array centre (the gate centroid of a half is placed on the
 # mirror image of its partner's through the centre). A linear gradient thus gives every
-# cell the same mean shift, zero at the centre. Inside each half the matched devices
-# share their centroid in x (pairs stacked, outer units ABBAAB, middle devices
-# cross-quad), and every half of a row is the same drawing, so any intra-cell offset
-# from a gradient is the same for all eight cells. Dummy devices close both ends of both
-# rows. The channel holds the spine (vavg and isum, at the centre line) and the eight
-# vrcp tracks, each run the full length of the array so that every sector's input sees
+# cell the same mean shift, zero at the centre; its follower and its antibump move by
+# equal and opposite amounts, which mainly scale their tail currents. Inside each half the
+# input pair and the mirror pair are stacked on one x, the middle devices form a
+# cross-quad, the outer units run ABBAAB (v1 and v2 centroids 2.2 um apart), and every
+# half of a row is the same drawing, so any intra-cell offset from a gradient is the
+# same for all eight cells. Dummy devices close both ends of both rows. The channel
+# holds the spine (isum and vavg, at the centre line) and the eight vrcp tracks, each
+# the full length of the array between two vss shields, so every sector's input sees
 # the same wire load.
 #
 # Layers: Metal1 device strips and local links, Metal2 local and channel tracks (x),
@@ -442,7 +444,6 @@ def gate_centroid(cell):
     return sx / a, sy / a, a
 
 
-NAMES = 'ABCDEFGH'
 fa_cells, ab_cells = [], []
 for k in range(8):
     c = LY.create_cell('half_fa_%d' % k)
@@ -509,9 +510,7 @@ for oy in (Y_FA, Y_AB):
 box(TOP, L_M1, X0, Y_FA + 14.47, fa_x[0] - DW, Y_FA + 14.83)
 box(TOP, L_M1, fa_x[-1] + P + DW, Y_FA + 14.47, X1, Y_FA + 14.83)
 
-# channel tracks, the full length of the array
-# (the vrcp tracks run the full length, so every sector's input sees the same wire; the
-# spine ends at its last drops)
+# channel tracks the full length of the array; the spine ends at its last drops
 SPINE = ('vavg', 'isum')
 for n, y in TY.items():
     if n not in SPINE:
