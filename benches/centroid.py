@@ -12,7 +12,7 @@
 # mismatch cards have no position term, design review R27); every printed offset is
 # linear in it. The gate area of the sixteen halves must equal that of the netlist that
 # signoff simulates ($SIGNOFF_NETLIST, shorted dummies left out) within 0.5 %, so the
-# GDS read is the drawn circuit. Exits non-zero, printing no figure, on a missing or
+# GDS read is the circuit simulated. Exits non-zero, printing no figure, on a missing or
 # unreadable GDS or netlist, a missing half, a half placed other than once, a half with
 # no gates, or a gate area that differs.
 import math
