@@ -1,7 +1,7 @@
-# specring: make typ | corners | mc | logic-tb | cal_fsm | test
+# specring: make typ | corners | mc | layout | logic-tb | cal_fsm | tests | test
 # The benches run through signoff (signoff sim prints every figure a bench
-# prints; signoff run is the sign-off). Targets of later issues (layout, model,
-# logic flow, datasheet) are not here yet: signoff/pending lists them.
+# prints; signoff run is the sign-off). The model, the logic flow and the
+# datasheet are later work: signoff/pending lists them.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/specring.toml
@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias
 SIM      = signoff sim $(CONFIG)
 
-.PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean
+.PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean layout
 
 # The whole channel on transistors at the typical corner (cal_fsm calibrating).
 typ:
@@ -39,15 +39,17 @@ cal_fsm:
 tests:
 	python3 -m unittest discover -s tests -p "test_*.py" -v
 
-# The sign-off, then the list of what is not met or not built yet.
-# Ends with signoff's verdict line, after the pending list and the run times.
-test: logic-tb tests
+# The sign-off of the drawn array and of the channel, then the list of what is
+# not met or not built yet and the run times; ends with the two verdict lines,
+# the channel's last.
+test: logic-tb tests layout
 	@mkdir -p build
-	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.out; \
-	rc=$$?; \
+	@set -o pipefail; rc=0; \
+	signoff run signoff/fa_ab_array.toml -j $(JOBS) 2>&1 | tee build/signoff_array.out || rc=1; \
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.out || rc=1; \
 	$(MAKE) --no-print-directory pending; \
-	python3 scripts/run_times.py build/signoff/specring/report.json || rc=1; \
-	tail -n 1 build/signoff.out; exit $$rc
+	python3 scripts/run_times.py build/signoff/fa_ab_array/report.json build/signoff/specring/report.json || rc=1; \
+	tail -n 1 build/signoff_array.out; tail -n 1 build/signoff.out; exit $$rc
 
 pending:
 	@echo "== signoff/pending: unmet rows and what is not built yet =="
@@ -55,7 +57,6 @@ pending:
 
 # The drawn fa_ab_array (KLayout, the kit's PCells): build/layout/fa_ab_array.gds and
 # its picture doc/fa_ab_array.png.
-.PHONY: layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fa_ab_array.py
 
