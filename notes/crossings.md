@@ -28,3 +28,21 @@ cap_cmim or resistor, and the extraction's wiring capacitance does not follow th
 tau_vavg stays under 1.5 us at every crossing (largest 1.20 us at ss_hot; 0.96 us there on
 the schematic). ff_hot_lov comes closest to the common-mode limit (0.288 %). The centroid row
 reads drawn positions and has no corner.
+
+## strongarm and fa_ota loop (lead)
+
+Run: `signoff sim signoff/crossings.toml strongarm fa_ota_loop --corner
+ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0` on commit
+79c18c3 (the drawn array extracted), nominal devices. Every case passes.
+
+| corner | sa t_decide (ns, <= 1000) | sa precharged current (nA) | fa loop PM mid/low/high (deg, >= 45) | fa loop GM mid/low/high (dB, >= 10) |
+|---|---|---|---|---|
+| ss_cold_hiv | 104.2 | 0.06 | 60.8 / 62.6 / 60.3 | 22.6 / 24.5 / 22.0 |
+| ff_hot_lov | 49.6 | 4.22 | 61.4 / 62.1 / 60.9 | 21.7 / 22.0 / 21.3 |
+| ss_hot | 73.6 | 0.20 | 62.4 / 63.1 / 62.1 | 23.6 / 24.2 / 22.7 |
+| ff_cold | 54.5 | 0.57 | 60.1 / 61.7 / 59.6 | 21.7 / 23.1 / 21.3 |
+| ss_capfast | 91.6 | 0.04 | 62.0 / 62.6 / 61.4 | 23.7 / 24.5 / 22.9 |
+| ff_capslow | 53.4 | 4.59 | 60.2 / 62.1 / 59.8 | 21.1 / 22.0 / 20.7 |
+
+The comparator's offset on nominal devices stays within 0.03 mV everywhere; its spread is a
+typ-only row (20 samples).
