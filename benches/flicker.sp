@@ -1,19 +1,21 @@
-specring flicker bench: 100 Hz lamp flicker of 10 % depth on all sectors (R7)
-* The analog core (specring_core) with its resets driven on the FSM's timing
-* (en at 0.1 ms, rst_pr released after 18 cycles, rst_ro after 39), the DAC at
-* 8'h80, flicker on every sector from t = 0, so the releases happen under
-* flicker at this run's phase. cal_fsm is left out: 25 ms of the stdcell
-* netlist on transistors would take hours, and the ripple after DONE does not
-* depend on how the code was found. Figures: ripple_mv (vout peak to peak over
-* two flicker periods, 5-25 ms), vout_min_v and vout_max_v there (clipping
-* shows as a rail). The code's spread over release phases needs the SAR under
-* flicker at several phases: not built yet (signoff/pending).
+specring flicker bench: 100 Hz lamp flicker, release at its crest or trough, global steps
+* The analog core on the FSM's timing (en at 0.1 ms, rst_pr released after 18
+* cycles, rst_ro after 39), DAC at 8'h80, 10 % flicker on every sector from t = 0
+* with its phase set so that the rst_pr release falls on the flicker's crest
+* (rel = 1) or trough (rel = -1): the release freezes that phase on every vfb
+* (design review R7, R28). Then, over the flicker: ripple over one period; a
+* +10 % and a -10 % step on all eight sectors (each 4 ms, within the adaptation
+* time constants); a +10 % step on sector 0 alone, the reference.
 .param ibg=1n
-.param fd=0.1 ff=100 fph=0
+.param rel=1
+.param fd=0.1 ff=100
 .param tcyc=30.518u
 .param ten=0.1m
 .param trpr={ten+18*tcyc}
 .param trro={ten+39*tcyc}
+* phase in degrees: sin(2 pi ff trpr + fph) = rel at the release
+.param fph={90*rel - 360*ff*trpr}
+.param tg1=16m tg2=22m ts1=28m tw=4m
 
 vdda vdda 0 {vdd}
 vhost vhost 0 {vdd}
@@ -31,6 +33,9 @@ vc5 code5 0 0
 vc6 code6 0 0
 vc7 code7 0 {vddd}
 
+* photodiode k: flicker, plus the global steps (all sectors) and, on sector 0,
+* the single-sector step; steps have 1 us edges
+.param gs={0.1*ibg}
 ipd0 pd0 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
 ipd1 pd1 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
 ipd2 pd2 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
@@ -39,6 +44,14 @@ ipd4 pd4 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
 ipd5 pd5 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
 ipd6 pd6 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
 ipd7 pd7 0 sin({ibg} {fd*ibg} {ff} 0 0 {fph})
+igs0 pd0 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0 {ts1} 0 {ts1+1u} {gs} {ts1+tw} {gs} {ts1+tw+1u} 0)
+igs1 pd1 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs2 pd2 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs3 pd3 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs4 pd4 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs5 pd5 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs6 pd6 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
+igs7 pd7 0 pwl(0 0 {tg1} 0 {tg1+1u} {gs} {tg1+tw} {gs} {tg1+tw+1u} 0 {tg2} 0 {tg2+1u} {-gs} {tg2+tw} {-gs} {tg2+tw+1u} 0)
 cpd0 pd0 0 0.5p
 cpd1 pd1 0 0.5p
 cpd2 pd2 0 0.5p
@@ -55,15 +68,59 @@ cout vout 0 1p
 .include spice/specring.sp
 
 .control
-save v(vout)
-tran 2u 25m 0 20u
-meas tran vmax max v(vout) from=5m to=25m
-meas tran vmin min v(vout) from=5m to=25m
+save v(vdda) v(vout) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vavg)
+tran 2u 32m 0 20u
+
+* ripple, one flicker period before the steps
+meas tran vmax max v(vout) from=6m to=16m
+meas tran vmin min v(vout) from=6m to=16m
+meas tran vbase avg v(vout) from=6m to=16m
 let ripple_mv = (vmax - vmin)*1e3
-let vout_max_v = vmax
-let vout_min_v = vmin
-print ripple_mv
-print vout_max_v
-print vout_min_v
+
+* global steps: the largest excursion from the flicker's mean; the single-sector
+* step: its peak over the same mean
+meas tran gpmax max v(vout) from=16m to=20m
+meas tran gpmin min v(vout) from=16m to=20m
+meas tran gnmax max v(vout) from=22m to=26m
+meas tran gnmin min v(vout) from=22m to=26m
+meas tran spmax max v(vout) from=28m to=32m
+let gp = gpmax - vbase
+if (vbase - gpmin) > gp
+  let gp = vbase - gpmin
+end
+let gn = gnmax - vbase
+if (vbase - gnmin) > gn
+  let gn = vbase - gnmin
+end
+let single_peak_mv = (spmax - vbase)*1e3
+let global_pos_mv = gp*1e3
+let global_neg_mv = gn*1e3
+let global_ratio = gp/(spmax - vbase)
+if gn > gp
+  let global_ratio = gn/(spmax - vbase)
+end
+
+* the array's input window after the release (0.5 V to vdda - 0.25 V)
+meas tran vsup find v(vdda) at=1m
+meas tran r0min min v(xdut.vrcp0) from=1m to=32m
+meas tran r0max max v(xdut.vrcp0) from=1m to=32m
+meas tran r1min min v(xdut.vrcp1) from=1m to=32m
+meas tran r1max max v(xdut.vrcp1) from=1m to=32m
+let rmin = r0min
+if r1min < rmin
+  let rmin = r1min
+end
+let rmax = r0max
+if r1max > rmax
+  let rmax = r1max
+end
+let window_lo_mv = (rmin - 0.5)*1e3
+let window_hi_mv = (vsup - 0.25 - rmax)*1e3
+meas tran vomin min v(vout) from=6m to=32m
+meas tran vomax max v(vout) from=6m to=32m
+let vout_min_v = vomin
+let vout_max_v = vomax
+print ripple_mv single_peak_mv global_pos_mv global_neg_mv global_ratio
+print window_lo_mv window_hi_mv vout_min_v vout_max_v
 .endc
 .end
