@@ -63,6 +63,31 @@ each block. Figures name the run that made them.
   change was kept: the diode-side pFET switch gated by en_b (the mirror's power-down current at
   fast_hot from 4 nA to 0.64 nA).
 
+### Layout (fa_ab_array, layout/fa_ab_array.py)
+
+- The script took a multi-finger PCell's w as its finger width: the middle devices (w 1.2 um,
+  three 0.4 um fingers) got their source and drain links and top gate pads 0.8 um too high, and
+  LVS found every vrcp port shorted to vavg (v1 and v2 joined in each antibump half). Fix: the
+  finger is w/ng high.
+- The follower's vin drop (Metal3) fell on the same x as the antibump row's v1 riser; the
+  script's own collision check stopped the build. Fix: the drop moved along its track.
+- LVS: six of the eight follower wells not on vdda: the well-tie Metal1 stopped 0.3 um short of
+  the next half. Fix: the rail spans the whole pitch.
+- DRC: pSD of the two pFET cascodes 0.26 um apart (pSD.b, 0.31), Metal2 area and notch at the
+  cascode-gate via stack (M2.d, M2.b), tie strips at the array ends not enclosed by pSD
+  (pSD.c1). Fixes: one pSD over the follower's four pFETs, a larger Metal2 pad, pSD 0.1 um past
+  the strip ends.
+- First extraction: vavg carried 315 fF of wiring and tau_vavg (benches/array.sp) was 1.43 /
+  1.38 / 1.39 us at typ / slow_cold / fast_hot and 1.51 us at ss_hot (fa_tau_vavg limit 1.5 us;
+  schematic 0.84 / 0.83 / 0.80 us, 0.96 us at ss_hot). isum lay next to vavg (33 fF between
+  them) and vrcp0 next to vbn_fa (31 fF), with 0.7 um track pitch. Moving the pFET cascodes
+  beside the input cascodes (vavg's local Metal2 from 20 to 6 um a follower) and a 1.0 um pitch
+  gave 1.34 us at typ; vss shields between all vrcp tracks and a free slot between isum and vavg
+  then gave 1.05 / 1.04 / 1.00 us and 1.20 us at ss_hot, with vavg at 283 fF. A second free
+  slot between isum and vavg changed nothing (1.0506 against 1.0512 us), so the step came with
+  the shields; which coupling (vrcp0 into the bias line or into vavg) slowed vavg was not
+  separated by a run.
+
 ## bias, trim_dac, strongarm, cal_fsm
 
 - NU diode lines against units at V_DS 0.3 V: the lv nFET's current rises about 25 % from V_DS
@@ -146,3 +171,19 @@ each block. Figures name the run that made them.
   of two 0.15/2 1.3 nA; a 0.3/0.5 pFET 0.08 nA). Fix: no SR latch (cal_fsm samples cmp at the
   edge that ends the evaluation cycle, while the StrongARM still holds its decision), one output
   inverter a side and a clock inverter, each nFET side a stack of two 0.15/2: 4.6 nA at fast_hot.
+
+## Clock input and channel run time (second round, lead)
+
+- A buf_4 at the clock pin, the bench's clock with 2 ns edges through 1 kOhm and 15 fF of pin
+  wire load: the channel transient stopped with "timestep too small" at a clock edge (trouble
+  with node clk) at 0.55-1.19 ms, at reltol 1e-4 and 1e-3, and with 50 fF. The pin node, fed
+  through 1 kOhm, has a time constant of tens of ps against the 2 ns edge; at an edge where the
+  FSM switches, Newton failed there. With the host's route to the pin in the bench (185 fF, a
+  1.5 mm route) the sequence ran (rst_pr at 18.2, rst_ro at 39.2, done at 41.2 cycles). The same
+  deck with an ideal 2 ns edge at the pin also ran.
+- The 2 ns edges cost time points: 1.45 ms of channel took 453-467 s (7300-8000 points), where
+  0.2 ns edges had taken about 8 minutes for 2.9 ms. 25 stdcell flops toggling alone cost 89 s a
+  millisecond (about 120 points an edge at reltol 1e-4; 2100 at reltol 1e-3 but no faster, the
+  Newton iterations grow). Fix: a latch clock gate (lgcp_1) behind the input buffer passes the
+  clock only while en = 1 and done = 0, so no flop toggles in power-down or after DONE (the
+  product draws less vddd current there too).
