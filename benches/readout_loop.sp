@@ -1,11 +1,11 @@
 readout_loop bench: reset-mode settling, release step, A2_eff, overshoot, replica offset
 * The readout on the real bias block's lines (vbn_ab, vcasn). Its input is one ideal
-* sink standing for the mirror and the DAC: I_in = 1.6 x the current of a tail's stack
+* sink standing for the mirror and the DAC: I_in = 1.5 x the current of a tail's stack
 * (NU under NU cascode on vbn_ab, drain at 0.5 V), i.e. the nominal I_sum = I_T, times
 * a step pattern. vout carries the channel's 1 pF.
 *  op, reset:  vout - vref at I_in = I_T (the replica's systematic offset), the DC log
 *              step for +10 %, the levels and the vt and iro headroom
-*  tran:       wake from power-down (en at 20 us, reset), +40 % at 0.5 ms in reset (a
+*  tran:       wake from power-down (en at 20 us, reset), +45 % at 0.5 ms in reset (a
 *              SAR step of 64 LSB) and back at 0.8 ms, release at 1.5 ms, +10 % at 2 ms
 *              in normal mode, -20 % at 3 ms
 *  tran, pd:   en = 0 throughout: the readout's own vdda current (its supply is apart
@@ -24,9 +24,9 @@ xb ibias en en_b vbn_fa vbn_ab vcasn vbp_pr vbn_dac vbp_dac vdda 0 bias
 vmeas im 0 0.5
 xic1 im vcasn ic1 0 sg13_lv_nmos w=1u l=2u
 xic2 ic1 vbn_ab 0 0 sg13_lv_nmos w=1u l=2u
-vst st 0 pwl(0 {stp} 0.5m {stp} {0.5m+1u} 1.4 0.8m 1.4 {0.8m+1u} 1 2m 1 {2m+1u} 1.1
+vst st 0 pwl(0 {stp} 0.5m {stp} {0.5m+1u} 1.45 0.8m 1.45 {0.8m+1u} 1 2m 1 {2m+1u} 1.1
 + 3m 1.1 {3m+1u} 0.88)
-bin iro 0 i = -1.6*i(vmeas)*v(st)
+bin iro 0 i = -1.5*i(vmeas)*v(st)
 cload vout 0 1p
 venbr enbr 0 pwl(0 {(1-en0)*vdd} {ten} {(1-en0)*vdd} {ten+10n} 0)
 xdut iro vout vref rst_b enbr vcasn vbn_ab vddr 0 readout
@@ -50,7 +50,7 @@ let vout_vref_mv = 1e3*(v(vout) - v(vref))
 let dc_step10_mv = 1e3*($s_v11 - v(vout))
 let iro_dc = v(iro)
 let vt_headroom_mv = 1e3*(v(vdda) - v(xdut.vt))
-let i_t_na = -1.6e9*i(vmeas)
+let i_t_na = -1.5e9*i(vmeas)
 print vout_dc vref_dc vout_vref_mv dc_step10_mv iro_dc vt_headroom_mv i_t_na
 set s_dc10 = $&dc_step10_mv
 * ---- transient ----
@@ -65,8 +65,8 @@ let overshoot_rst_pct = 100*(rpk - r1)/(r1 - r0)
 let e90 = abs(v(vout) - r1)/abs(r1 - r0)
 meas tran t90 when e90=0.1 fall=last from=0.5m to=0.79m
 let settle_rst_us = (t90 - 0.5m)*1e6
-* within one LSB-equivalent at vout in reset (the DC log step of 1 LSB, 0.66 % of I_T)
-let lsb_mv = 1e3*(r1 - r0)*0.0066/0.336
+* within one LSB-equivalent at vout in reset (the DC log step of 1 LSB, 0.7 % of I_T)
+let lsb_mv = 1e3*(r1 - r0)*0.007/0.372
 let e1 = abs(v(vout) - r1)
 meas tran t1l when e1=lsb_mv*1e-3 fall=last from=0.5m to=0.79m
 let settle_lsb_us = (t1l - 0.5m)*1e6

@@ -13,7 +13,7 @@ the node) and holds vfb2 at vout + dv with a voltage-controlled source: at dv = 
 the ammeters give each device's leakage, at dv = +-20 mV the conductance g. C_fb2
 is measured by an .ac on a copy of the C_fb2 instance at the same corner.
 The fixture is the readout on the real bias block, in normal mode, with its input
-at I_T (1.6 x a tail stack's current, as in the readout_loop bench).
+at I_T (1.5 x a tail stack's current, as in the readout_loop bench).
 
 Prints voff_mv, tau_ms, ileak_fa, g_ps, cfb2_ff and the leakage of each device
 (leak_<instance>_fa, positive into vfb2). Exits non-zero if a run fails.
@@ -83,7 +83,7 @@ xb ibias en en_b vbn_fa vbn_ab vcasn vbp_pr vbn_dac vbp_dac vdda 0 bias
 vmeas im 0 0.5
 xic1 im vcasn ic1 0 sg13_lv_nmos w=1u l=2u
 xic2 ic1 vbn_ab 0 0 sg13_lv_nmos w=1u l=2u
-fin iro 0 vmeas -1.6
+fin iro 0 vmeas -1.5
 cload vout 0 1p
 xdut iro vout vref rst_b en_b vcasn vbn_ab vdda 0 readout
 * C_fb2 alone, for its value at this corner

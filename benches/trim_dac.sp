@@ -6,7 +6,7 @@ trim_dac bench: DNL, I_LSB and range on the bias block's lines, iro held by a so
 * net current at codes 0 and 255 with iro 0.1 V lower and higher. Last, power-down
 * (en = 0, code 8'h80 as the FSM holds it in OFF): the DAC's own vdda current (its
 * supply is apart from the bias block's) and the current its gates draw from en_b.
-* The range is given in units of the readout's I_T = 1.6 tail currents (a tail stack
+* The range is given in units of the readout's I_T = 1.5 tail currents (a tail stack
 * on vbn_ab is read alongside).
 .param ibg=1n
 .param viro={vdd-0.7}
@@ -38,7 +38,7 @@ xit2 it1 vbn_ab 0 0 sg13_lv_nmos w=1u l=2u
 op
 let i_c0 = -i(viro)
 set s_c0 = $&i_c0
-let itn = -1.6*i(vit)
+let itn = -1.5*i(vit)
 set s_it = $&itn
 foreach k 0 1 2 3 4 5 6 7
   alterparam b$k=1

@@ -3,7 +3,7 @@
 * table). rst_b = 0: reset (vout = vfb2); en_b = 1: power-down; vbn is the tails'
 * line, so the replica's sink I_T follows I_sum (R16). vfb2 floats: each device on
 * it is sized for its leakage (R15; architecture, Revision 2, Leakage).
-* --- follower: four fingers at 4 nA each (I_in = 16 nA); drains on vt
+* --- follower: four fingers at 3.75 nA each (I_in = I_T = 15 nA); drains on vt
 xmf0 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmf1 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmf2 vt vfb2 iro vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -19,7 +19,7 @@ xmpi2 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u p
 xmpi3 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpi4 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpi5 vout iro ps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* input: strongly inverted at 28 nA a finger, so its V_SG (0.6-0.75 V) follows the
+* input: strongly inverted at 27 nA a finger, so its V_SG (0.6-0.75 V) follows the
 * follower's V_GS over the corners and vout sits about vdda - 0.52 V everywhere;
 * short fingers at high current keep the gate capacitance on iro small
 xmnl0 nc0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -54,9 +54,7 @@ xmnl14 nc14 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xmc14 vout vcas nc14 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnl15 nc15 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmc15 vout vcas nc15 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl16 nc16 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc16 vout vcas nc16 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* loads: 17 NU under NU cascodes (10 nA each): the amplifier current sets the
+* loads: 16 NU under NU cascodes (10 nA each): the amplifier current sets the
 * reset-mode settling after a code step (C_in2 and the 1 pF load on vout) within
 * a SAR bit
 * --- divider
@@ -85,7 +83,7 @@ xsfi soff vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=
 * stays above 0.1 V at fast_hot
 xpk vout en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * park: vout to vss in power-down; minimum size, 67 pA of gate current at fast_hot
-* --- DC replica at 5/4 of the main's currents: vref = rin + V_GS(Mfb_r) at I_r = 20 nA
+* --- DC replica at 5/4 of the main's currents: vref = rin + V_GS(Mfb_r) at I_r
 xrf0 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrf1 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrf2 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -95,8 +93,8 @@ xrf4 vt vref rin vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrpe rps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrpi0 vt rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xrpi1 vt rin rps vdda sg13_lv_pmos w=0.15u l=36u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* replica amplifier: two input fingers at the main's 28 nA a finger. It drives vt,
-* the followers' drain node, and supplies I_r + I_d + I_in (56 nA at I_in = I_T),
+* replica amplifier: two input fingers at the main's 27 nA a finger. It drives vt,
+* the followers' drain node, and supplies I_r + I_d + I_in (54 nA at I_in = I_T),
 * so its input's V_SG also follows I_in: vout - vref moves by about 75 mV per
 * e-fold of I_in in reset (twice the log step), halving the effect of any offset
 xdd0 vt vt vref vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -119,10 +117,10 @@ xds1 ds1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * I_d: two cascoded NU (20 nA) through the Dd diodes into vref
 xrsc0 rin vcas rs0 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrs0 rs0 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrsc1 rin vcas rs1 vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrs1 rs1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* I_r: two tails' stacks (NU under NU cascode) on the tails' own line, 20 nA = 5/4 I_T;
-* separate instances, 5.7 % sigma of current together
+xrsc1 rin vcas rs1 vss sg13_lv_nmos w=0.88u l=2u ad=0.299p as=0.299p pd=2.44u ps=2.44u
+xrs1 rs1 vbn vss vss sg13_lv_nmos w=0.88u l=2u ad=0.299p as=0.299p pd=2.44u ps=2.44u
+* I_r: a tail's stack and a 0.88-wide one (NU under NU cascode) on the tails' own line,
+* 18.8 nA = 5/4 I_T, I_T = 15 nA: the array's I_sum at rest (alpha about 4.3)
 xcref vref vss cap_cmim w=20u l=20u
 * vref decoupling, 0.6 pF (>= 0.5 pF): the comparator's kick
 xrpk vref en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
