@@ -46,3 +46,34 @@ ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0` on comm
 
 The comparator's offset on nominal devices stays within 0.03 mV everywhere; its spread is a
 typ-only row (20 samples).
+
+## readout, mirror, trim DAC and bias
+
+Run: `signoff sim signoff/crossings.toml readout_loop ro_vfb2 ro_isum ro_loop mirror trim_dac
+bias --corner ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0 -j 1`
+on the readout of commit "Readout: I_T = 15 nA ..." (branch ro), schematic blocks, the array
+extracted from `make layout`, nominal devices (out folder build/cx4, not kept). Every bench of
+these blocks was run (each takes under 30 s a corner). Rows as in signoff/readout.toml.
+
+| corner | settle_rst us (<= 25) | V_off mV (+-2) | tau ms (>= 20) | A2_eff | I_sum/I_T | loop PM reset/normal deg | mirror gain % | DNL max/min LSB | DAC range | pd share ro/mir/dac/bias nA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hiv | **95.7** | -1.31 | 1027 | 17.7 | **1.207** | 71.8 / 107 | -0.9..-0.3 | 0.55 / -0.03 | -0.90 / 0.89 | 0.05 / 0.00 / 0.00 / 0.10 |
+| ff_hot_lov | 20.2 | 0.90 | **11.7** | 16.2 | 0.974 | 98.1 / 110 | -1.4..0.5 | 0.25 / -0.22 | -0.86 / 0.80 | 0.73 / 0.64 / 0.91 / 3.11 |
+| ss_hot | 23.4 | **8.43** | 586 | 16.8 | 1.086 | 99.0 / 112 | -2.0..-0.3 | 0.47 / -0.03 | -0.90 / 0.89 | 0.04 / 0.39 / 0.03 / 0.14 |
+| ff_cold | 4.3 | -1.12 | 50.1 | 16.7 | 1.005 | 93.0 / 108 | -1.2..-0.4 | 0.23 / -0.20 | -0.85 / 0.86 | 0.07 / 0.01 / 0.05 / 1.31 |
+| ss_capfast | 20.2 | -1.02 | 836 | 17.4 | 1.116 | 89.8 / 109 | -1.6..-0.6 | 0.48 / -0.02 | -0.89 / 0.88 | 0.04 / 0.06 / 0.00 / 0.03 |
+| ff_capslow | 23.1 | 1.86 | 27.9 | 16.6 | 0.972 | 98.5 / 109 | -0.7..1.5 | 0.26 / -0.15 | -0.87 / 0.81 | 0.78 / 0.74 / 0.95 / 4.45 |
+
+Loop gain margins are 34-53 dB everywhere; overshoot <= 3 %, release step 0.18-0.28 mV, bias
+tail current 9.76-10.01 nA. Misses (bold), not mended in this cut:
+- ss_cold_hiv, reset-mode settling 95.7 us and I_sum/I_T 1.21. vout tracks vdda (vdda - 0.53 V,
+  0.79 V here), and the nFET reset switch, gate at vdda, then has 0.53 V of V_GS at 0.79 V of
+  source-bulk voltage at slow, cold: tens of Mohm, so C_in2 charges through it and the step
+  rings (the small-signal loop is fine: PM 72 deg). The ratio: I_T (the input at which vout =
+  vref in reset) falls there while I_sum rises (slow antibump devices). Mend to try: a reset
+  level that tracks vss rather than vdda, or a stronger switch drive.
+- ss_hot, V_off 8.4 mV: the reset switch's junction (-3.7 fA at 70 C, nearly process-free)
+  against the pFET oxide element of the slow process (0.64 pS).
+- ff_hot_lov, tau 11.7 ms: at 1.08 V vfb2 sits at 0.53 V, the switch's body effect is smaller and
+  its off conductance (gate at soff) doubles g to 24 pS.
+The pd shares are within their budgets (4, 1, 2, 5 nA) at every crossing.
