@@ -1,13 +1,9 @@
 .subckt mirror isum iro en_b vdda vss
-* The antibumps' summed current I_sum (16 nA nominal, 8-25 nA in use) from isum,
-* copied 1:1 by a pFET pair and 1:1 again by a cascoded nFET pair that sinks it
-* from iro (architecture, Blocks table: mirror). Gain error budget 3 % over the iro
-* window (design review R16). The nFET pair cannot be a diode pair: at fast_hot an
-* lv nFET needs only 20 mV of V_GS for 16 nA at W/L 2, so a diode sits in triode
-* and its copy, with V(iro) on its drain, ran 1.1-1.2 (first cut) and up to 1.5
-* with a stacked-diode cascode. Here both nFETs sit under equal cascodes at the
-* same V_DS (about 0.17 V, from a local cascode bias), and a follower from the
-* diode side's drain drives their common gate, as the bias block's references do.
+* I_sum from isum, copied 1:1 by a pFET pair and 1:1 by a cascoded nFET pair that
+* sinks it from iro (architecture, Blocks table); gain error budget 3 % (R16). At
+* fast_hot an lv nFET diode sits in triode at these currents, so both nFETs sit
+* under equal cascodes at one V_DS, and a follower from the reference side's drain
+* drives their common gate, as in the bias block's references.
 xs1 sp1 en_b vdda vdda sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * diode-side switch: opens the isum branch in power-down (the antibump outer legs'
 * off current then has no supply); long and narrow for its off leakage at fast_hot,
@@ -25,8 +21,7 @@ xp2b pcx isum sp2 vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 xpca ny vpc pcx vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 xpcb ny vpc pcx vdda sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 * pFET cascode: holds the copy's drain near isum, so the copy sees its diode's own
-* V_SD. Bare, the copy ran 5 % high at fast_hot, where the diode's V_SG is 0.1 V
-* (3.4 U_T, not quite saturated) and the copy's V_SD 1 V
+* V_SD (at fast_hot the diode's V_SG is 0.1 V, 3.4 U_T, not quite saturated)
 xpd1 pb1 pb1 sp2 vdda sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 xpd2 vpc vpc pb1 vdda sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 * cascode bias: two pFET diodes at the pair's current density (a quarter width at a
@@ -34,15 +29,14 @@ xpd2 vpc vpc pb1 vdda sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 xc3 vpc vcb x3 vss sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xn3 x3 nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * their sink: a quarter copy of xn1 under a quarter cascode, so it is I_sum/4 at
-* every corner (bare, its high V_DS made it 20 % more at fast_hot and put the copy's
-* drain 21 mV below isum)
+* every corner whatever its drain voltage
 xp3 nb isum sp2 vdda sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.7u ps=10.7u
 * quarter copy for the cascode bias
 xc1 ny vcb x1 vss sg13_lv_nmos w=16u l=8u ad=5.44p as=5.44p pd=32.7u ps=32.7u
 * diode-side cascode: long, so its drain-voltage dependence (DIBL) leaves the two
 * cascodes' sources within a few mV though their drains differ by up to 0.5 V
 xn1 x1 nd vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* reference device: W/L 1/8 keeps it above 4 U_T at fast_hot and under 0.4 V at
+* reference device: its low W/L keeps it above 4 U_T at fast_hot and under 0.4 V at
 * slow_cold; 32 um2 for about 2 % of current mismatch
 xc2 iro vcb x2 vss sg13_lv_nmos w=16u l=8u ad=5.44p as=5.44p pd=32.7u ps=32.7u
 * output cascode, equal to xc1

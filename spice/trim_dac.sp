@@ -1,24 +1,19 @@
 .subckt trim_dac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vcas en_b vdda vss
-* Net current sunk from iro: (code-128)*I_LSB, I_LSB = 93.75 pA = 1.5*I_T/256 at
-* I_T = 16 nA (range +-75 % of I_T, design review R25). Every sink runs all the
-* time and is steered to iro or to vdda (R19): the first cut's foot switches at
-* V_GS = 0 leaked as much as the small bits at fast_hot.
-* Unit cell U: two series nFETs on vbn (the bias block's vbn_dac), 1.5 nA = 16 LSB.
-* Each bit sits under its own cascode on vcas, sized in proportion to the bit's
-* current, so every cell sees the V_DS of the bias block's reference cells (about
-* 0.2 V) at every corner and code; uncascoded, the cells at V(iro) ran 16 % above
-* the reference at fast_hot. Bits 4..7 are 1, 2, 4, 8 U in parallel; bits 3..0 are 2, 4, 8, 16 U
-* in series (a series stack of equal devices on one gate is one device of the
-* summed length in weak inversion). One device per instance (no m=), so each has
-* its own mismatch draw.
-* Steering: per bit an nFET to iro (gate code_k) and an nFET to vdda (gate the
-* code's complement). The complements come from inverters on vdda whose supply is
-* cut in power-down, so their off nFETs cannot leak there.
+* Net current sunk from iro: (code-128)*I_LSB, I_LSB = 105 pA (13.5 nA/128), +-0.8
+* of I_T = 15 nA or more at every corner (design review R25). Every sink runs all
+* the time and is steered to iro or to vdda (R19), so no off switch at V_GS = 0
+* leaks into iro. Unit cell U: two series nFETs on vbn (the bias block's vbn_dac),
+* 16 LSB. Bits 4..7: 1, 2, 4, 8 U in parallel; bits 3..0: 2, 4, 8, 16 U in series (a
+* series stack on one gate is one device of the summed length in weak inversion).
+* Each bit sits under its own cascode on vcas, W/L in proportion to its current, so
+* every cell sees the V_DS of the bias block's reference cells at every corner and
+* code. One device per instance (no m=): each has its own mismatch draw. The code
+* complements come from inverters on vdda whose supply is cut in power-down.
 xpse psrc en_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* enable: on it drops microvolts at 12 nA
+* enable: on, it drops microvolts at 13.5 nA
 xpo iro vbp psrc vdda sg13_lv_pmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
-* offset source, 1.2 PU on the hub: 12 nA = 128 I_LSB, the same copy ratio as the
-* bias block's vbn_dac feed, so it follows bit 7 over the corners
+* offset source on the hub: 128 I_LSB, the same copy as the bias block's vbn_dac
+* feed, so it follows bit 7 over the corners
 xden vdi en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * inverter supply switch: in power-down the off nFETs below see no supply
 xip0 cb0 code0 vdi vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -161,11 +156,28 @@ xb7p7b b7p7 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u p
 xc7 m7 vcas c7 vss sg13_lv_nmos w=1.35u l=2u ad=0.459p as=0.459p pd=3.38u ps=3.38u
 xs7n iro code7 m7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xs7f vdda cb7 m7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* cascodes: W/L in proportion to the bit current (1.2 NU at 12 nA), so all sit at
-* one V_GS. steering switches: the smallest widths that carry the bit (their gate current
+* cascodes: W/L in proportion to the bit current, so all sit at one V_GS; steering
+* switches: the smallest widths that carry the bit (their gate current
 * on iro is then 1-3 pA at fast_hot, under 0.03 LSB a switch)
 * --- wire loads (schematic estimate, 0.1 fF/um of minimum metal: the iro bus
-* through the 8 bits, 80 um; the vbn and code lines, 60 um each)
+* through the 8 bits, 80 um; vbn and each code line, 60 um; each bit's steering
+* node, 10 um)
 cw1 iro vss 8f
 cw2 vbn vss 6f
+cwc0 code0 vss 6f
+cwc1 code1 vss 6f
+cwc2 code2 vss 6f
+cwc3 code3 vss 6f
+cwc4 code4 vss 6f
+cwc5 code5 vss 6f
+cwc6 code6 vss 6f
+cwc7 code7 vss 6f
+cwm0 m0 vss 1f
+cwm1 m1 vss 1f
+cwm2 m2 vss 1f
+cwm3 m3 vss 1f
+cwm4 m4 vss 1f
+cwm5 m5 vss 1f
+cwm6 m6 vss 1f
+cwm7 m7 vss 1f
 .ends trim_dac
