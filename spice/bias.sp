@@ -30,8 +30,9 @@ xgfs gfd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps
 * follower supply switch: opens in power-down
 xgl vbn_ab vbn_ab vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * NU load diode: gives the line a low impedance and pulls it to vss in power-down
-xgcc ibias vss cap_cmim w=12u l=12u
-* 0.22 pF on ibias: the loop's dominant pole (about 40 kHz), far below the line's
+xgcc ibias vss cap_cmim w=18u l=18u
+* 0.49 pF on ibias: the loop's dominant pole, far below the line's own; it also
+* holds ibias against kicks through the reference cascodes' overlaps
 xgpd ibias en_b gpm vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xgpd2 gpm en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * power-down path for the host's 20 nA (ibias is kept in power-down): a stack, so
@@ -127,8 +128,8 @@ xdfs dfd en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps
 xdla vbn_dac vbn_dac dl vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdlb dl vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * load: one cell as a diode; pulls the line down in power-down
-xdcc dny vss cap_cmim w=8u l=8u
-* 0.1 pF: dominant pole of this reference's loop
+xdcc dny vss cap_cmim w=14u l=14u
+* 0.29 pF: dominant pole of this reference's loop
 xdpd dny en_b dpm vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xdpd2 dpm en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
