@@ -6,14 +6,29 @@ strongarm bench: offset, decision time, idle and input currents
 .param vpre=0 vd=0
 .param ta=1u
 vdd vdda 0 {vdd}
-* differential input vpre until 20 us, vd after
-vinp inp 0 pwl(0 {vcm+vpre/2} 20u {vcm+vpre/2} 20.1u {vcm+vd/2})
-vinn inn 0 pwl(0 {vcm-vpre/2} 20u {vcm-vpre/2} 20.1u {vcm-vd/2})
+* differential input vpre until 20 us, vd after, through the output
+* impedances and loads of the readout (about 2.3 MOhm in reset at 16 nA, 1 pF
+* load) and of its replica (about 3.7 MOhm at 10 nA, 0.6 pF decoupling), so
+* that kickback into unequal sources shows in the offset
+vinp sp 0 pwl(0 {vcm+vpre/2} 20u {vcm+vpre/2} 20.1u {vcm+vd/2})
+vinn sn 0 pwl(0 {vcm-vpre/2} 20u {vcm-vpre/2} 20.1u {vcm-vd/2})
+rsp sp inp 2.3meg
+csp inp 0 1p
+rsn sn inn 3.7meg
+csn inn 0 0.6p
+* preamplifier on (rst_ro = 1, rst_pr_b = vdda: rst_pr = 0); its bias line from
+* 10 nA into an NU, fed from its own supply so that i(vdd) is the comparator's
+.param pre=1
+vrr rst_ro 0 {vddd}
+vrpb rst_pr_b 0 {pre*vdd}
+vbs vbs 0 {vdd}
+ibn vbs vbn {pre*10n}
+xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
 * clk, the sum of two sources: an evaluation at 5..15 us (used by the decision run only)
 * and one from ta for 30.5 us (one cal_fsm cycle)
 vclka c1 0 pwl(0 0 5u 0 5.001u {vddd} 15u {vddd} 15.001u 0)
 vclkb clk c1 pwl(0 0 {ta} 0 {ta+1n} {vddd} {ta+30.5u} {vddd} {ta+30.5u+1n} 0)
-xsa inp inn clk outp outn vdda 0 strongarm
+xsa inp inn clk rst_ro rst_pr_b vbn outp outn vdda 0 strongarm
 * the load of the cal_fsm cmp input: one stdcell inverter on vddd
 vdl vddl 0 {vddd}
 xld cmpb outp vddl 0 sg13g2_inv_1
@@ -68,8 +83,10 @@ let t_decide_ns = (tout1 - tclk1)*1e9
 if (tout2 - tclk2)*1e9 > t_decide_ns
   let t_decide_ns = (tout2 - tclk2)*1e9
 end
-* idle currents
-* decided with clk still high, and precharged (clk = 0)
+* supply currents
+* decided with clk still high and precharged (clk = 0), the preamplifier on;
+* then precharged with it off and the inputs at vss, as in power-down (vout and
+* vref parked, the bias line at vss)
 meas tran ihi avg i(vdd) from=50u to=70u
 meas tran ilo avg i(vdd) from=20u to=34u
 meas tran iga avg i(vinp) from=50u to=70u
@@ -79,5 +96,13 @@ let i_idle_lo_na = -ilo*1e9
 let i_gate_inp_pa = -iga*1e12
 let i_gate_inn_pa = -igb*1e12
 print t_decide_ns i_idle_hi_na i_idle_lo_na i_gate_inp_pa i_gate_inn_pa
+alterparam pre = 0
+alterparam vcm = 0
+alterparam ta = 1
+reset
+tran 1u 25u
+meas tran ipd avg i(vdd) from=18u to=25u
+let i_pd_na = -ipd*1e9
+print i_pd_na
 .endc
 .end

@@ -41,8 +41,9 @@ xdac iro code0 code1 code2 code3 code4 code5 code6 code7 vbn_dac vbp_dac en en_b
 * Adaptive log readout with its DC replica vref.
 xro iro vout vref rst_ro rst_ro_b en en_b vbp_ro vcasn vbn_ro vdda vss readout
 
-* StrongARM comparator: cmp = 1 when vout > vref.
-xcmp vout vref clk_cmp cmp cmpn vdda vss strongarm
+* Comparator (preamplifier and StrongARM): cmp = 1 when vout > vref; its
+* preamplifier (two NUs on vbn_fa) runs only in SETTLE, SAR and HOLD.
+xcmp vout vref clk_cmp rst_ro rst_pr_b vbn_fa cmp cmpn vdda vss strongarm
 .ends specring_core
 
 

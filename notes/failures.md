@@ -187,3 +187,16 @@ each block. Figures name the run that made them.
   Newton iterations grow). Fix: a latch clock gate (lgcp_1) behind the input buffer passes the
   clock only while en = 1 and done = 0, so no flop toggles in power-down or after DONE (the
   product draws less vddd current there too).
+- The pFET StrongARM straight on vout and vref: in the mc deck's SAR trials at typ it flipped
+  with vout 6.1 mV above vref, where its own bench (ideal sources) showed no offset. Its kickback
+  at each evaluation (the tail's step through the pair's 24 um2 of gate) lands on two nodes
+  with unequal loads and source impedances (vout: 1 pF and the readout; vref: 0.6 pF and the
+  replica), so it became a differential error; it would also follow the integrator's vout
+  load. Fix: a static preamplifier between them, on only in SETTLE, SAR and HOLD. The bench
+  now feeds the inputs through the readout's and the replica's impedances and loads.
+- A pFET-input preamplifier at that common mode (vdda - 0.4 V) had no headroom for its tail
+  (the pair's V_SG and the source's saturation in 0.4 V): its outputs sat at 0 and 0.09 V and
+  the decision took 780-950 ns. Fix: nFET input pair (V_GS about 0.3 V) with pFET diode and
+  cross-coupled loads, into a pFET StrongARM at vdda - 0.3 V; offset sigma 1.10 mV over 20
+  samples at typ, decision 272-285 ns, 0.1-0.3 pA drawn from vout and vref, 4.9 nA at fast_hot
+  in power-down (the output and clock inverters' nFETs as stacks of three 0.15/2).
