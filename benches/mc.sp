@@ -112,9 +112,11 @@ let tend = tg0 + 2*tw2
 let tck = 0.8e-3
 
 * ---- 1. before trim, DAC at 8'h80: the stimulus run
+* (20 us at most a step: the figures moved by under 3 % of their margins
+* against 5 us on the nominal sample at typ, in 70 % of the time)
 save v(vout) v(vref) v(xdut.vavg) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vrcp2)
 + v(xdut.vrcp3) v(xdut.vrcp4) v(xdut.vrcp5) v(xdut.vrcp6) v(xdut.vrcp7)
-tran 1u $&tend 0 5u
+tran 1u $&tend 0 20u
 
 let tq1 = tp0 - 0.1e-3
 let tq2 = tp0
@@ -236,7 +238,7 @@ repeat 8
   end
   reset
   save v(cmp)
-  tran 1u $&trun 0 5u
+  tran 1u $&trun 0 20u
   meas tran vc find v(cmp) at=$&tread
   set vcs = "$&vc"
   setplot const
@@ -268,7 +270,7 @@ save v(vout) v(vref)
 let trun = trro + 0.3e-3
 let tb1 = trro + 0.2e-3
 let tb2 = trro + 0.3e-3
-tran 1u $&trun 0 5u
+tran 1u $&trun 0 20u
 meas tran vo_post avg v(vout) from=$&tb1 to=$&tb2
 meas tran vr_post avg v(vref) from=$&tb1 to=$&tb2
 let baseline_post_mv = (vo_post - vr_post)*1e3
