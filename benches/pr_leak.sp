@@ -1,0 +1,74 @@
+photoreceptor leak balance: settled vout - vfb and the reset-mode DC level
+* One photoreceptor in reset (DC log mode) on the bias emulation of the
+* photoreceptor bench (mismatch off there: the eight receptors share the lines),
+* with {ibg} on pd. Beside it, stand-ins for the four devices on vfb (Mfb, Ma,
+* Msw, Man as drawn in spice/photoreceptor.sp) are driven from the receptor's
+* own nodes: vfb, pd and y sit where normal mode holds them, vout' = vfb + vvo
+* and vll' = vout' - (vout - vll). The settled vout - vfb of normal mode is the
+* vvo at which their currents into vfb sum to zero; a DC sweep finds it. (A
+* 10 s transient of the receptor itself gave answers that moved by several mV
+* with the integration settings: design failures, photoreceptor.) The stand-ins carry their
+* own mismatch draws, as the devices they stand for do.
+.param ibg=1n
+
+vdd vdda 0 {vdd}
+vbias vbias 0 {vdd}
+ven en 0 {vddd}
+venb en_b 0 0
+vrst rst 0 {vddd}
+vrstb rst_b 0 0
+
+* bias emulation as in the photoreceptor bench, en = 1
+xpu vbp vbp vbias vbias sg13_lv_pmos w=1u l=2u mm_ok=0
+ibp vbp 0 10n
+xct vcas vcas cx 0 sg13_lv_nmos w=1u l=2u mm_ok=0
+xck1 cx vcas ck1 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck2 ck1 vcas ck2 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck3 ck2 vcas ck3 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck4 ck3 vcas ck4 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck5 ck4 vcas ck5 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck6 ck5 vcas ck6 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+xck7 ck6 vcas 0 0 sg13_lv_nmos w=0.15u l=10u mm_ok=0
+icb vbias vcas 10n
+
+ipd pd 0 {ibg}
+cpd pd 0 0.5p
+cload vout 0 40f
+xdut pd vout rst rst_b en en_b vbp vcas vdda 0 photoreceptor
+
+* stand-ins; Msw's gate at vdda (reset open), Mfb's source fed {ibg}
+efb fbc 0 xdut.vfb 0 1
+vvo oc fbc 0
+bll llc 0 v = v(oc) - v(vout) + v(xdut.vll)
+ey yc 0 xdut.y 0 1
+erb rbc 0 vdda 0 1
+vfbm fbc fbm 0
+xlfb yc fbm pdc 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+ilfb pdc 0 {ibg}
+xlma oc fbm oc oc sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xlsw fbm rbc oc oc sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+.include spice/photoreceptor.sp
+* Currents of fA: abstol 0.1 fA (the default 1 pA would hide them), gmin
+* 0.1 fS (no shunt near the adaptive element's 0.2-7 pS).
+.option abstol=1e-16 gmin=1e-16
+
+.control
+* ---- reset-mode DC level at {ibg}: the receptor's sector level ----
+op
+let vout_rst_mv = 1e3*v(vout)
+print vout_rst_mv
+* ---- leak balance: vout - vfb where the currents into vfb cancel, the
+* adaptive conductance about it, and tau = C_fb/g with C_fb = 183 fF drawn
+* plus 30 fF of Ma's and Man's gates ----
+dc vvo -10m 10m 2.5m
+meas dc vz when i(vfbm)=0
+meas dc ilm find i(vfbm) at=-2.5m
+meas dc ilp find i(vfbm) at=2.5m
+let voff_mv = 1e3*vz
+let g_adapt_ps = 1e12*(ilm - ilp)/5e-3
+let tau_ss_s = 213e-15/(1e-12*g_adapt_ps)
+print voff_mv g_adapt_ps tau_ss_s
+.endc
+.end
