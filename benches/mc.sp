@@ -10,9 +10,10 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 * a last run at the final code through the readout's release.
 * Figures: global_ratio (all-eight +10 % peak over the smallest single-sector
 * +10 % peak), global_ratio_neg (the same for -10 %), pm_ratio (worst sector's
-* smaller over larger of its +10 % and -10 % peaks), delta0..7 (vrcp_k - vavg at
-* rest, mV), baseline_pre_mv (vout - vref in reset at 8'h80), code_trim,
-* baseline_post_mv (vout - vref after the release at the trimmed code).
+* smaller over larger of its +10 % and -10 % peaks), delta_rst0..7 and
+* delta0..7 (vrcp_k - vavg in reset and at rest, mV), baseline_pre_mv (vout -
+* vref in reset at 8'h80), code_trim, baseline_post_mv (vout - vref after the
+* release at the trimmed code).
 .param ibg=1n
 .param stim=1
 .param tcyc=30.518u
@@ -29,7 +30,9 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 vdda vdda 0 {vdd}
 vhost vhost 0 {vdd}
 iibias vhost ibias 20n
-ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vddd})
+* en0 = 1 starts the run active, in reset, from its operating point (SAR trials)
+.param en0=0
+ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 * trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
@@ -122,9 +125,17 @@ meas tran vo_rst avg v(vout) from=$&tb1 to=$&tb2
 meas tran vr_rst avg v(vref) from=$&tb1 to=$&tb2
 let baseline_pre_mv = (vo_rst - vr_rst)*1e3
 
-* rest offsets of each sector against the mean
+* sector offsets against the mean
+* in reset (just before the rst_pr fall) and at rest before the stimulus
+let trpr = ten + 18*tcyc
+let tr1 = trpr - 60e-6
+let tr2 = trpr - 10e-6
 let k = 0
 dowhile k < 8
+  meas tran dr avg v(xdut.vrcp$&k) from=$&tr1 to=$&tr2
+  meas tran da avg v(xdut.vavg) from=$&tr1 to=$&tr2
+  let dmv = (dr - da)*1e3
+  echo "delta_rst$&k = $&dmv"
   meas tran dr avg v(xdut.vrcp$&k) from=$&tq1 to=$&tq2
   meas tran da avg v(xdut.vavg) from=$&tq1 to=$&tq2
   let dmv = (dr - da)*1e3
@@ -196,12 +207,19 @@ print pm_ratio
 print peak_min_mv
 print baseline_pre_mv
 
-* ---- 2. the SAR: one short wake-up a bit, readout in reset, one evaluation.
-* The search state lives in the const plot; each trial's plot is destroyed.
+* ---- 2. the SAR: one short run a bit, readout in reset, one evaluation
+* Each trial starts active and in reset from its operating point, releases
+* rst_pr at 10 us and evaluates after SETTLE (4 cycles) and the cycle in which
+* the trial bit is set, as the FSM does. The search state lives in the const
+* plot; each trial's plot is destroyed.
 destroy all
 setplot const
 alterparam stim = 0
 alterparam trro_on = 0
+alterparam en0 = 1
+alterparam trpr = 10e-6
+let tck = 10e-6 + 5*tcyc
+alterparam tck = $&tck
 let code = 0
 let bit = 128
 let tread = tck + tcyc - 1e-6
@@ -241,7 +259,10 @@ repeat 8
   let rest = floor(rest/2)
   let j = j + 1
 end
+* started as the trials, the readout released after SAR and HOLD
 alterparam trro_on = 1
+let trro = 10e-6 + 21*tcyc
+alterparam trro = $&trro
 reset
 save v(vout) v(vref)
 let trun = trro + 0.3e-3
