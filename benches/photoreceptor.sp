@@ -186,6 +186,11 @@ reset
 tran 5u 18.5m 0 50u uic
 meas tran lvfbr find v(xdut.vfb) at=569.324u
 let vfb_err_100p_mv = 1e3*(lvfbr - $vfbfin)
+* the time from en after which vfb stays within 0.1 mV of its final value
+let lwerr = abs(v(xdut.vfb) - $vfbfin) - 1e-4
+meas tran lwk when lwerr=0 fall=last from=20u to=4.99m
+let wake_100p_us = 1e6*(lwk - 20u)
+print wake_100p_us
 meas tran ln0 find v(vout) at=14.99m
 meas tran ln1 find v(vout) at=18m
 meas tran lnpk max v(vout) from=15m to=18m

@@ -5,10 +5,13 @@ photoreceptor leak balance: settled vout - vfb and the reset-mode DC level
 * Msw, Man as drawn in spice/photoreceptor.sp) are driven from the receptor's
 * own nodes: vfb, pd and y sit where normal mode holds them, vout' = vfb + vvo
 * and vll' = vout' - (vout - vll). The settled vout - vfb of normal mode is the
-* vvo at which their currents into vfb sum to zero; a DC sweep finds it. (A
-* 10 s transient of the receptor itself gave answers that moved by several mV
-* with the integration settings: design failures, photoreceptor.) The stand-ins carry their
-* own mismatch draws, as the devices they stand for do.
+* vvo at which their currents into vfb sum to zero. The receptor powers up in a
+* transient (an operating point once converged to a state that breaks KCL),
+* then vvo ramps from -6 to +6 mV over 1 s and back: the mean of the two zero
+* crossings cancels the ramp's capacitive current. (A 10 s transient of the
+* receptor itself gave answers that moved by several mV with the integration
+* settings: design failures, photoreceptor.) The stand-ins carry their own
+* mismatch draws, as the devices they stand for do.
 .param ibg=1n
 
 vdd vdda 0 {vdd}
@@ -36,15 +39,15 @@ cpd pd 0 0.5p
 cload vout 0 40f
 xdut pd vout rst rst_b en en_b vbp vcas vdda 0 photoreceptor
 
-* stand-ins; Msw's gate at vdda (reset open), Mfb's source fed {ibg}
+* stand-ins; Msw's gate at vdda (reset open)
 efb fbc 0 xdut.vfb 0 1
-vvo oc fbc 0
+vvo oc fbc pwl(0 -6m 3m -6m 1.003 6m 2.003 -6m)
 bll llc 0 v = v(oc) - v(vout) + v(xdut.vll)
 ey yc 0 xdut.y 0 1
 erb rbc 0 vdda 0 1
 vfbm fbc fbm 0
+epd pdc 0 pd 0 1
 xlfb yc fbm pdc 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-ilfb pdc 0 {ibg}
 xlma oc fbm oc oc sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
 xlsw fbm rbc oc oc sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -55,19 +58,23 @@ xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.
 .option abstol=1e-16 gmin=1e-16
 
 .control
-* ---- reset-mode DC level at {ibg}: the receptor's sector level ----
-op
-let vout_rst_mv = 1e3*v(vout)
+* ---- power-up, reset closed: the sector level at {ibg}; then the leak
+* balance: vout - vfb where the currents into vfb cancel, the adaptive
+* conductance about it, and tau = C_fb/g with C_fb = 183 fF drawn plus
+* 30 fF of Ma's and Man's gates ----
+save v(vout) i(vfbm) v(vvo)
+tran 10u 2.003 0 5m uic
+meas tran vrst find v(vout) at=2.9m
+let vout_rst_mv = 1e3*vrst
 print vout_rst_mv
-* ---- leak balance: vout - vfb where the currents into vfb cancel, the
-* adaptive conductance about it, and tau = C_fb/g with C_fb = 183 fF drawn
-* plus 30 fF of Ma's and Man's gates ----
-dc vvo -10m 10m 2.5m
-meas dc vz when i(vfbm)=0
-meas dc ilm find i(vfbm) at=-2.5m
-meas dc ilp find i(vfbm) at=2.5m
-let voff_mv = 1e3*vz
-let g_adapt_ps = 1e12*(ilm - ilp)/5e-3
+meas tran tz1 when i(vfbm)=0 cross=1 from=3m to=1.003
+meas tran tz2 when i(vfbm)=0 cross=1 from=1.003 to=2.003
+let voff_mv = 1e3*(-6m + 12m*((tz1 - 3m) + (2.003 - tz2))/2)
+meas tran ia1 find i(vfbm) at=0.253
+meas tran ib1 find i(vfbm) at=0.753
+meas tran ia2 find i(vfbm) at=1.753
+meas tran ib2 find i(vfbm) at=1.253
+let g_adapt_ps = 1e12*((ia1 - ib1) + (ia2 - ib2))/2/6e-3
 let tau_ss_s = 213e-15/(1e-12*g_adapt_ps)
 print voff_mv g_adapt_ps tau_ss_s
 .endc

@@ -20,10 +20,10 @@ xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5
 * Mp1: 6 nA for Pin; 19 um2 keeps its current within 1.5 % (0.5 mV at s1).
 xmpin vss pd s1 vdda sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Pin: senses pd with no current drawn from it; 10 um2 (0.7 mV).
-xmnf pn s1 s2 vss sg13_lv_nmos w=2u l=1.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnf pn s1 s2 vss sg13_lv_nmos w=2.8u l=4.2u ad=0.952p as=0.952p pd=6.28u ps=6.28u
 * Nf: wide, so V_GS(Nf) is a weak-inversion drop like Mfb's; 6 um2.
 xmpn pn en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn2 s2 nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn2 s2 nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * Mn2: 5 nA for Nf, a copy of the load diode Mbd.
 
 * --- inverting amplifier, 15 nA -------------------------------------------
@@ -37,10 +37,10 @@ xmpi2 vout s2 pim vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xmbp nbl vbp vdda vdda sg13_lv_pmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Mbp: half a PU (5 nA) into the local diode; 16 um2 keeps its current within
 * 1.6 %.
-xmbd nbl nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl1 nc nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl2 nc nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl3 nc nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbd nbl nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl1 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl2 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl3 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * Mbd, Mnl1-3: 1:3 mirror (15 nA load) of long devices, 20 um2 each and near
 * moderate inversion: about 2 % of load-current spread, 0.8 mV at vout.
 xmc vout vcas nc vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -69,10 +69,10 @@ xman vll vfb vout vout sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u p
 xmus u vbp vdda vdda sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnu u u vout vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=150u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmnl4 vll nbl vlm vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl5 vlm nbl vln vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl6 vln nbl vlo vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnl7 vlo nbl vss vss sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnl4 vll nbl vlm vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl5 vlm nbl vln vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl6 vln nbl vlo vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmnl7 vlo nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * vll = vout + V_GS(Mnu) - V_SG(Mpl): a weak nFET up and a strong pFET down,
 * which track as vdda - vout does (4 nA in, 1.7 nA through Mpl).
 
