@@ -19,7 +19,7 @@ photoreceptor bench: levels, wake, steps, flicker, adaptation, power-down
 .param tsd={3m*ts}
 * run selectors: en0 and rst0 before ten and trel, en1 and rst1 after
 .param en0=0 en1=1 rst0=1 rst1=0
-.param st=1 fl=0
+.param st=1 fl=0 lv=0
 
 vdd vdda 0 {vdd}
 vbias vbias 0 {vdd}
@@ -52,6 +52,9 @@ bpdp vbpp vbp i = 1e-6*(v(vbpp)-v(vbp))*v(en_b)/vdd
 ipd pd 0 pwl(0 {ibg} {tsn} {ibg} {tsn+1u} {(1+0.1*st)*ibg} {tsd} {(1+0.1*st)*ibg} {tsd+1u} {ibg}) ac 1
 * 100 Hz flicker of 10 % depth from 2 ms when fl = 1
 ifl pd 0 sin(0 {fl*0.1*ibg} 100 2m)
+* levels run (lv = 1, ibg = 0): 100 pA, 110 pA, 1 nA, 1.1 nA, 10 nA in turn
+ilev pd 0 pwl(0 {lv*100p} 4m {lv*100p} 4.001m {lv*110p} 7m {lv*110p} 7.001m {lv*1n}
++ 9m {lv*1n} 9.001m {lv*1.1n} 11m {lv*1.1n} 11.001m {lv*10n})
 cpd pd 0 0.5p
 cload vout 0 40f
 
@@ -64,49 +67,56 @@ xdut pd vout rst rst_b en en_b vbp vcas vdda 0 photoreceptor
 .option abstol=1e-16 gmin=1e-16
 
 .control
-* ---- 1. operating points, active, reset closed: DC levels at 100 pA, 1 nA
-* and 10 nA, and the window left in the array's input range (0.5 V to
-* vdda - 0.25 V); the DC log step for +10 % ----
+* ---- 1. DC levels, reset closed, from a power-up transient through 100 pA,
+* 110 pA, 1 nA, 1.1 nA and 10 nA (an operating point once converged to a
+* state that breaks KCL): the window left in the array's input range (0.5 V
+* to vdda - 0.25 V), the DC log step for +10 % ----
+save v(vout) v(xdut.vfb) v(xdut.y) v(xdut.vll) i(vdd)
 alterparam en0=1
 alterparam rst0=1
 alterparam rst1=1
-alterparam ibg=1e-10
+alterparam ibg=0
+alterparam lv=1
 reset
-op
-let vout_dc_100p = v(vout)
-let top_100p_mv = 1e3*(v(vdda) - 0.25 - v(vout))
-let bot_100p_mv = 1e3*(v(vout) - 0.5)
+tran 10u 12m 0 20u uic
+meas tran vlo find v(vout) at=3.9m
+meas tran flo find v(xdut.vfb) at=3.9m
+meas tran vlo11 find v(vout) at=6.9m
+meas tran v1n find v(vout) at=8.9m
+meas tran f1n find v(xdut.vfb) at=8.9m
+meas tran y1n find v(xdut.y) at=8.9m
+meas tran l1n find v(xdut.vll) at=8.9m
+meas tran i1n find i(vdd) at=8.9m
+meas tran v11 find v(vout) at=10.9m
+meas tran v10n find v(vout) at=11.9m
+let vdv = v(vdda)[0]
+let vout_dc_100p = vlo
+let top_100p_mv = 1e3*(vdv - 0.25 - vlo)
+let bot_100p_mv = 1e3*(vlo - 0.5)
 print vout_dc_100p top_100p_mv bot_100p_mv
-alterparam ibg=1e-8
-reset
-op
-let vout_dc_10n = v(vout)
-let top_10n_mv = 1e3*(v(vdda) - 0.25 - v(vout))
-let bot_10n_mv = 1e3*(v(vout) - 0.5)
+let vout_dc_10n = v10n
+let top_10n_mv = 1e3*(vdv - 0.25 - v10n)
+let bot_10n_mv = 1e3*(v10n - 0.5)
 print vout_dc_10n top_10n_mv bot_10n_mv
-alterparam ibg=1.1e-9
-reset
-op
-let v11 = v(vout)
-set vdc11 = $&v11
-alterparam ibg=1e-9
-reset
-op
-let vout_dc_1n = v(vout)
-let top_1n_mv = 1e3*(v(vdda) - 0.25 - v(vout))
-let bot_1n_mv = 1e3*(v(vout) - 0.5)
-let vdda_minus_vout = v(vdda) - v(vout)
-let vfbop = v(xdut.vfb)
-set vfbfin = $&vfbop
-let dc_step_mv = 1e3*($vdc11 - vout_dc_1n)
+let vout_dc_1n = v1n
+let top_1n_mv = 1e3*(vdv - 0.25 - v1n)
+let bot_1n_mv = 1e3*(v1n - 0.5)
+let vdda_minus_vout = vdv - v1n
+let dc_step_mv = 1e3*(v11 - v1n)
 set dcstep = $&dc_step_mv
-print vout_dc_1n vdda_minus_vout top_1n_mv bot_1n_mv dc_step_mv
+set vfbfin = $&f1n
+let dc_step_lo_mv = 1e3*(vlo11 - vlo)
+set dcsteplo = $&dc_step_lo_mv
+set vfbfinlo = $&flo
+print vout_dc_1n vdda_minus_vout top_1n_mv bot_1n_mv dc_step_mv dc_step_lo_mv
 * Mfb's drain above its gate, Msw's gate above vfb, Man's drain below vfb
-let vx_mv = 1e3*(v(xdut.y) - v(xdut.vfb))
-let vk_mv = 1e3*(v(vdda) - v(xdut.vfb))
-let va_mv = 1e3*(v(xdut.vfb) - v(xdut.vll))
-let i_active_na = -1e9*i(vdd)
+let vx_mv = 1e3*(y1n - f1n)
+let vk_mv = 1e3*(vdv - f1n)
+let va_mv = 1e3*(f1n - l1n)
+let i_active_na = -1e9*i1n
 print vx_mv vk_mv va_mv i_active_na
+alterparam lv=0
+alterparam ibg=1e-9
 
 * ---- 2. transient at 1 nA: wake from power-down with the reset closed,
 * release at trel, +10 % at tsn, back at tsd. A step's size is taken 0.6 ms
@@ -162,21 +172,8 @@ print ripple_100hz_mv
 * final value; then, released at 5 ms, +10 % at 15 ms, its size taken 3 ms
 * after it ----
 alterparam fl=0
-alterparam en0=1
-alterparam rst0=1
-alterparam rst1=1
-alterparam ibg=1.1e-10
-reset
-op
-let v11 = v(vout)
-set vlo11 = $&v11
 alterparam ibg=1e-10
-reset
-op
-let dc_step_lo_mv = 1e3*($vlo11 - v(vout))
-set dcsteplo = $&dc_step_lo_mv
-let vfbop = v(xdut.vfb)
-set vfbfin = $&vfbop
+alterparam rst0=1
 alterparam en0=0
 alterparam rst1=0
 alterparam trel=5m
@@ -185,9 +182,9 @@ alterparam tsd=30m
 reset
 tran 5u 18.5m 0 50u uic
 meas tran lvfbr find v(xdut.vfb) at=569.324u
-let vfb_err_100p_mv = 1e3*(lvfbr - $vfbfin)
+let vfb_err_100p_mv = 1e3*(lvfbr - $vfbfinlo)
 * the time from en after which vfb stays within 0.1 mV of its final value
-let lwerr = abs(v(xdut.vfb) - $vfbfin) - 1e-4
+let lwerr = abs(v(xdut.vfb) - $vfbfinlo) - 1e-4
 meas tran lwk when lwerr=0 fall=last from=20u to=4.99m
 let wake_100p_us = 1e6*(lwk - 20u)
 print wake_100p_us

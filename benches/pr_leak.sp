@@ -51,6 +51,12 @@ xlfb yc fbm pdc 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlma oc fbm oc oc sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
 xlsw fbm rbc oc oc sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* and a stand-in for the pd clamp Mcl, active (gate at 0) between the
+* receptor's vout and pd: its off-current is what it would draw from pd
+evo voc 0 vout 0 1
+vclm pdq pdk 0
+epq pdq 0 pd 0 1
+xlcl voc 0 pdk 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .include spice/photoreceptor.sp
 * Currents of fA: abstol 0.1 fA (the default 1 pA would hide them), gmin
@@ -62,11 +68,13 @@ xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.
 * balance: vout - vfb where the currents into vfb cancel, the adaptive
 * conductance about it, and tau = C_fb/g with C_fb = 183 fF drawn plus
 * 30 fF of Ma's and Man's gates ----
-save v(vout) i(vfbm) v(vvo)
+save v(vout) i(vfbm) v(vvo) i(vclm)
 tran 10u 2.003 0 5m uic
 meas tran vrst find v(vout) at=2.9m
+meas tran icl find i(vclm) at=2.9m
 let vout_rst_mv = 1e3*vrst
-print vout_rst_mv
+let i_clamp_pa = 1e12*icl
+print vout_rst_mv i_clamp_pa
 meas tran tz1 when i(vfbm)=0 cross=1 from=3m to=1.003
 meas tran tz2 when i(vfbm)=0 cross=1 from=1.003 to=2.003
 let voff_mv = 1e3*(-6m + 12m*((tz1 - 3m) + (2.003 - tz2))/2)

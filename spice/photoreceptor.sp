@@ -1,71 +1,84 @@
 .subckt photoreceptor pd vout rst rst_b en en_b vbp vcas vdda vss
-* rst and en are not used inside: rst_b (vdda levels) drives the reset switch and
-* en_b the enables. The level chain vout = vfb = vdda - V_SG(Mpi) + V_GS(Nf)
-* - V_SG(Pin) + V_GS(Mfb) holds two pFET and two nFET drops, so vout tracks
-* vdda over corners while every device runs in weak inversion (R14).
+* rst and en are unused inside: rst_b (vdda levels) drives the reset switch,
+* en_b the enables. Level: vout = vfb = vdda - V_SG(Mpi) + V_GS(Nf) - V_SG(Pin)
+* + V_GS(Mfb), two pFET and two nFET drops in weak inversion, so it tracks vdda
+* (vdda - 0.38 to 0.47 V at 1 nA) and no drop moves by more than n*U_T per
+* e-fold of a bias current (R14).
 
 * --- feedback follower and its drain --------------------------------------
 xmfb y vfb pd vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Mfb: log element; 4 um2 gives 2 mV of V_T spread (R14). W = 2u with L = 2u
-* keeps its gate current, which grows with W at the overlaps, near its least.
+* Mfb: 4 um2 for 2 mV of V_T spread (R14); its gate current grows with W at
+* the overlaps and with inversion in long devices, so W = L = 2u.
 xmys y vbp vdda vdda sg13_lv_pmos w=1.5u l=2u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* Mys: 15 nA into y, so that Mpy still carries 5 nA at 10 nA of light.
+* Mys: 14 nA into y, above the brightest supported photocurrent (10 nA).
 xmpy vss pd y y sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Mpy: holds Mfb's drain at pd + V_SG, about V_GS(Mfb) above vfb, where
-* Mfb's source- and drain-side gate currents cancel (R15); wide, so its
-* V_SG follows V_GS(Mfb) over corners; it takes what Mfb leaves of 11 nA.
+* Mpy: holds Mfb's drain at pd + V_SG(Mpy), 90-140 mV above vfb at 1 nA, near
+* where Mfb's source-side and drain-side gate currents cancel (R15); at 10 nA
+* of light still 80 mV above pd (fast_hot).
 
 * --- input level chain: Pin (pFET follower up), Nf (nFET follower down) ----
 xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-* Mp1: 6 nA for Pin; 19 um2 keeps its current within 1.5 % (0.5 mV at s1).
+* Mp1: 6 nA for Pin; 19 um2 holds it within 1.5 % (0.5 mV at s1).
 xmpin vss pd s1 vdda sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* Pin: senses pd with no current drawn from it; 10 um2 (0.7 mV).
+* Pin: senses pd without drawing from it; long for its drop; 10 um2 (0.7 mV);
+* not larger, as its gate loads pd.
 xmnf pn s1 s2 vss sg13_lv_nmos w=2.8u l=4.2u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-* Nf: wide, so V_GS(Nf) is a weak-inversion drop like Mfb's; 6 um2.
+* Nf: its W/L sets the level (vdda - vout); 12 um2 (1.1 mV).
 xmpn pn en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Mpn: Nf's drain cut in power-down, where Mn2 at V_GS = 0 leaks 1 nA at
+* fast_hot; apart from Mpe, as a shared enable stalled the slow_cold start.
 xmn2 s2 nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* Mn2: 5 nA for Nf, a copy of the load diode Mbd.
+* Mn2: 6.5 nA for Nf, one unit of the local mirror.
 
-* --- inverting amplifier, 15 nA -------------------------------------------
+* --- inverting amplifier, 16 nA -------------------------------------------
 xmpe ps en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* Mpe: enable; off in power-down with its gate at vdda (V_GS = 0).
+* Mpe: enable, a few mV at 16 nA.
 xmpi pim s2 ps vdda sg13_lv_pmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Mpi: weak inversion (V_SG moves n*U_T per e-fold of load current, not V_ov/2,
-* R14); 16 um2 (0.55 mV).
+* Mpi: weak inversion, so its V_SG moves n*U_T per e-fold of load current
+* and not V_ov/2 (R14); 16 um2 (0.55 mV).
 xmpi2 vout s2 pim vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Mpi2: self-cascode over Mpi for the pFET side's output resistance.
+* Mpi2: self-cascode over Mpi.
 xmbp nbl vbp vdda vdda sg13_lv_pmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Mbp: half a PU (5 nA) into the local diode; 16 um2 keeps its current within
-* 1.6 %.
+* Mbp: half a PU (5 nA) into the local diode; 16 um2 holds it within 1.6 %.
 xmbd nbl nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl1 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl2 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl3 nc nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* Mbd, Mnl1-3: 1:3 mirror (15 nA load) of long devices, 20 um2 each and near
-* moderate inversion: about 2 % of load-current spread, 0.8 mV at vout.
+* Mbd, Mnl1-3: 1:3 mirror from one unit (45 um2, near moderate inversion;
+* 16 nA at every corner): about 2.5 % of load-current spread, 0.9 mV at vout.
+* Equal units: a 2u/40u diode under 1u/20u copies gave 11 nA at typ and
+* 8.5-14 nA over corners.
 xmc vout vcas nc vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* Mc: cascode on vcas, holds the sinks' V_DS near 170 mV.
+* Mc: cascode on vcas (sinks' V_DS near 170 mV); long for the output
+* resistance, as A_amp (about 600) sets the loss of A1.
 
 * --- capacitive divider ---------------------------------------------------
 xcfb vfb vout cap_cmim w=11u l=11u
-* C_fb 183 fF: carries the gate currents on vfb at tau >= 20 ms and V_off <=
-* 5 mV (R15, R29); kT/C at release 1.0 mV.
+* C_fb 183 fF (213 fF with Ma's and Man's gates): holds tau_adapt >= 20 ms
+* with the conductance that carries the gate currents on vfb (R15, R29);
+* kT/C at release 0.8 mV.
 xcinp vfb pd cap_cmim w=20u l=20u
-* C_inp 0.6 pF of C_in to pd: a zero that damps the reset-mode loop (R26).
+* C_inp 0.6 pF of C_in to pd: a zero that damps the reset-mode loop, and it
+* pulls pd down after a start-up overshoot (R26).
 xcing vfb vss cap_cmim w=65u l=65u
-* C_ing 5.8 pF: C_in = 6.4 pF, ratio (C_fb + C_in)/C_fb = 36 for A1_eff >= 34.
+* C_ing 6.4 pF: ratio (C_fb + C_in)/C_fb = 39 drawn, about 37 with the gates,
+* for A1_eff >= 34.
 
 * --- adaptive element, reset switch, anti-leak device ---------------------
 xma vout vfb vout vout sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
-* Ma: gate-oxide conductance between vout and vfb, about 0.7 pS/um2 at typ;
-* 2 um2 sets tau_adapt >= 20 ms at fast_hot with C_fb.
+* Ma: gate-oxide conductance vout-vfb, 0.24-6.6 pS over the corners; 2 um2
+* puts tau_adapt at 27 ms at fast_hot, and its 0.24 pS at slow_cold still
+* holds the residual gate currents on vfb within a few mV.
 xmsw vfb rst_b vout vout sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Msw: reset switch. Its gate at vdda when open keeps it off through output
-* swings of 0.25 V at fast_hot (L = 2u); its vfb-side gate overlap pushes
-* current into vfb (about 17 fA at typ), which Man cancels.
+* Msw: reset switch. Its gate at vdda when open keeps it off
+* through output swings of 0.25 V at fast_hot (L = 2u); its vfb-side gate
+* overlap pushes 17 fA (typ) to 95 fA (fast_hot) into vfb, which Man cancels.
+* No nFET beside it: off with its gate at vss it pulled 39-236 fA from vfb.
 xman vll vfb vout vout sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Man: the same overlap, gate on vfb over a drain held as far below vfb (at
-* vll) as Msw's gate sits above it, so it pulls out what Msw pushes in.
+* Man: the same overlap, gate on vfb over a drain held as far below vfb (vll)
+* as Msw's gate sits above it, so it pulls out what Msw pushes in (equal to
+* 0.2 % when the two voltages match; 3 % per 10 mV apart). Long, so its
+* channel draws no more than pA from vout.
 xmus u vbp vdda vdda sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnu u u vout vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=150u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -73,18 +86,23 @@ xmnl4 vll nbl vlm vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.
 xmnl5 vlm nbl vln vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl6 vln nbl vlo vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl7 vlo nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* vll = vout + V_GS(Mnu) - V_SG(Mpl): a weak nFET up and a strong pFET down,
-* which track as vdda - vout does (4 nA in, 1.7 nA through Mpl).
+* vll = vout + V_GS(Mnu) - V_SG(Mpl): a weak nFET up and a strong pFET down
+* track vdda - vout over corners (vfb - vll within 60 mV of vdda - vfb at
+* 1 nA); at fixed currents they do not follow the light level. Mus 2.3 nA in,
+* 1.3 nA through Mpl to four mirror units in series; Mus long, as its output
+* resistance loads vout.
 
 * --- power-down -----------------------------------------------------------
 xmpk1 vout en_b pk1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpk2 pk1 en_b pk2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpk3 pk2 en_b pk3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpk4 pk3 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Mpk: parks vout at vss; 0.075 um2 of gate at vdda in power-down.
+* Mpk1-4: park vout at vss; 0.08 um2 of gate at vdda in power-down, and the
+* stack's leakage at V_GS = 0 no longer loads vout at fast_hot (one 0.15u/0.5u
+* halved A_amp there).
 xmcl vout en_b pd vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Mcl: clamps pd to the parked vout with light on; active, V_GS = -0.6 V or
-* less and V_DS = V_GS(Mfb).
+* Mcl: clamps pd to the parked vout with light on; active, V_GS <= -0.6 V and
+* V_DS = V_GS(Mfb), so it draws no pA from pd.
 
 * --- estimated wire loads (schematic block, R31) --------------------------
 cwvfb vfb vss 3f
