@@ -46,3 +46,31 @@ ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0` on comm
 
 The comparator's offset on nominal devices stays within 0.03 mV everywhere; its spread is a
 typ-only row (20 samples).
+
+## photoreceptor
+
+Benches benches/photoreceptor.sp and benches/pr_leak.sp (schematic), run once at the six
+crossing corners: `signoff sim signoff/crossings.toml photoreceptor pr_leak --corner
+ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0 -j 2` (out folder
+build/xc of the pr worktree, commit of this note's branch). Rows of signoff/photoreceptor.toml at
+1 nA; X = vdda - vout in reset; top and bottom: the window left at 1 nA in the array's input range
+(0.5 V to vdda - 0.25 V).
+
+| corner | X mV | top / bottom mV | A1_eff | overshoot % | rise us | vfb error mV | V_off mV | tau_adapt s | power-down share nA | rows |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hiv | 408 | 158 / 412 | 35.7 | 0.9 | 82 | 0.000 | 4.47 | 0.88 | 0.019 | pass |
+| ff_hot_lov | 434 | 184 / 146 | 34.2 | 2.8 | 84 | -0.001 | -3.28 | 0.027 | 0.47 | pass |
+| ss_hot | 533 | 283 / 47 | 20.6 | 0.3 | 96 | 0.000 | -2.60 | 0.69 | 0.049 | A1_eff missed |
+| ff_cold | 316 | 66 / 504 | 34.8 | 1.9 | 73 | -0.003 | 2.90 | 0.050 | 0.11 | pass |
+| ss_capfast | 466 | 216 / 114 | 35.1 | 1.3 | 72 | 0.000 | 1.17 | 0.75 | 0.014 | pass |
+| ff_capslow | 376 | 126 / 444 | 34.9 | 1.9 | 98 | -0.002 | 1.04 | 0.032 | 0.54 | pass |
+
+ss_hot misses pr_a1_eff (20.6 against 34): X rises with temperature (about 0.9 mV/K, from the
+current densities of the level chain), so vout sits at 0.55 V at 1.08 V and 70 C, Man's drain
+node must be 14 mV above vss, the sink under it enters triode and loads vout (the amplifier's gain
+falls). Not mended in this cut; the levers are in the design failures note (photoreceptor, second
+round). ff_cold leaves 66 mV above vout at 1 nA and none at 10 nA (vout 1.069 V against 1.07 V),
+for the same slope. At 100 pA (printed) vfb is -20 mV (ff_hot_lov), -54 mV (ff_cold) and -28 mV
+(ff_capslow) from its final value at the rst_pr fall: the 100 pA wake at fast MOS (1.5-1.7 ms).
+ss_capfast and ff_capslow give the slow_cold and fast_hot levels: the cap corner moves C_fb and
+C_in together.

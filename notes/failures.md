@@ -7,6 +7,74 @@ each block. Figures name the run that made them.
 
 ## photoreceptor and readout
 
+### photoreceptor, second round (issue 6: R14, R15, R18, R20, R26, R31)
+
+Figures from signoff sim of the photoreceptor, pr_leak and pr_loop benches (schematic, 1 nA
+unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr worktree.
+
+- Strong-inversion input (first cut's Mpi 0.15u/80u, 164 mV per e-fold of load current): the
+  load mirror's 11 % spread gave 17.7 mV of sector level (R14). A weak-inversion Mpi alone put
+  vout at vdda - 0.2 V (no room above); a pFET drop in series (two pFETs, one nFET) tracked badly,
+  vdda - 0.21 V at fast_hot to vdda - 0.42 V at slow_cold. Fix: the level chain of two pFET and
+  two nFET drops (Pin up, Nf down, Mpi, Mfb), vdda - 0.42 / 0.47 / 0.38 V.
+- First weak chain with Nf 2u/1.5u (3 um2) and 1u/20u mirror units: sector level sigma 4.9 mV
+  over 20 samples at typ (budget 4.7). Fix: Nf 12 um2, mirror units 1.5u/30u: 3.3 mV.
+- Mirror of unequal units (a 2u/40u diode under 1u/20u copies): the load was 11 nA at typ and
+  8.5-14 nA over corners. Fix: every mirror device one 1.5u/30u unit (16 nA at every corner).
+- Complementary reset switch of the first cut, open: the nFET (gate at vss) pulled 39 / 7 /
+  236 fA from vfb through its gate overlap, the pFET (gate at vdda) pushed 16 / 2.3 / 118 fA in;
+  their ratio drifts 0.8-3.2 over corners (different tunnelling), so no sizing cancels it, and
+  either alone is worth 15-50 mV of V_off over the oxide element. Fix: the pFET alone, and Man,
+  the same overlap at the same voltage with its gate on vfb, which pulls out what Msw pushes in
+  (to 0.2 % when the voltages match).
+- Reset-switch gate bootstrapped to vout + V_k to shrink the overlap voltage: the channel needs
+  V_k >= 0.2 V to be off at fast_hot, and output swings of 0.12-0.25 V then turn it on (10-560 pS,
+  tau_adapt of 1-15 ms). Rejected: gate at vdda (rst_b).
+- pFET switch with its well at vdda: a 96 fA drain-junction current into vfb at fast_hot. Fix:
+  well on vout (the junction sits at vout - vfb, millivolts).
+- Mfb drain at vdda: 2u/2u leaks 434 fA at fast_hot; drain at its gate leaves V_DS = V_GS(Mfb),
+  0.03-0.05 V at fast_hot (triode, and reversed by a negative output swing). Measured: the gate
+  current nulls with the drain about V_GS(Mfb) above the gate (gate midway between source and
+  drain). Fix: Mpy, a wide pFET follower on pd, holds the drain 90-140 mV above vfb.
+- Mpy 12u/1u from 11 nA: at 10 nA of light (fast_hot) y fell onto pd, Mfb went to triode and vout
+  rose 288 mV per decade. Fix: Mys 14 nA, Mpy 4u/1u (80 mV of V_DS left at 10 nA, fast_hot).
+- V_off from a 10 s transient of the receptor: at slow_cold it read -10.7, -2.4 and +6.8 mV with
+  gear at reltol 1e-4, gear at 1e-5 and trapezoidal integration (integration error of a few fA on
+  a node of 0.2 pS). A normal-mode operating point read -4.1 mV at typ and found vfb at 0.07 V at
+  slow_cold; a continuation from reset (sweeping rst_b) failed where the switch opens. Fix: the
+  leak balance (pr_leak): stand-ins of the four devices on vfb, driven from the receptor's nodes in
+  reset, and the V_off at which their currents cancel (+1.3 / +1.0 / +1.0 mV).
+- An operating point of the receptor in reset converged, for one mismatch sample, to a state that
+  breaks KCL (Mfb's drain on pd, level 24 mV high); a power-up transient of the same sample settles
+  normally. Fix: levels from power-up transients in the photoreceptor, pr_leak and pr_groups
+  benches.
+- Ratio 36 drawn gave A1_eff 31.8: Ma's 2 um2 of gate (17 fF) and Man's sit between vfb and vout,
+  in C_fb. Fix: C_ing 65u (ratio 39 drawn, 37 in effect).
+- A1_eff 30.1 at fast_hot: A_amp was 380 (typ) and 164 (fast_hot). Loads on vout: the anti-leak
+  generator's source Mus (0.4u/2u, 1.6 nS), the park nFET 0.15u/0.5u leaking at V_GS = 0 at
+  fast_hot, and Man 0.15u/0.13u conducting nA from vout at V_GS = -0.1 V. Fix: Mus 1u/10u, the park
+  as four 0.15u/0.13u in series, Man 10 um long, Mc 3u/4u: A_amp about 600, A1_eff 35.4 / 35.4 /
+  34.4.
+- Power-down 1.1 nA at fast_hot: Nf (drain at vdda) fed Mn2, which leaks 1 nA at V_GS = 0 there.
+  Putting Nf's drain on Mpe's node stalled the slow_cold start ("timestep too small" on vbp at
+  24.7 us); a pFET parking s2 at vdda drew 1.05 nA itself. Fix: Nf's drain through its own enable
+  Mpn: the share is 0.08 / 0.01 / 0.54 nA.
+- Bench: the power-down pulls on vbp and vcas as conditional B-sources (a step at the en_b edge)
+  stopped the slow_cold transient. Fix: pulls scaled by v(en_b).
+- 100 pA wake (R26, printed): start-up drives vout near vdda, Mfb charges pd above its set point,
+  and pd comes back only through the photocurrent and C_inp (0.17 V/ms at 100 pA). Tried: Mpe as a
+  30 nA limit on vbp (level moved 40-60 mV, start 32 mV short at the rst_pr fall), C_inp removed
+  (pd stranded at 1.16 V), s2 parked high (error halved at fast_hot, 1.05 nA in power-down). Open:
+  vfb -0.7 / +0.6 / -93 mV at the rst_pr fall, within 0.1 mV after 0.84 / 0.85 / 1.9 ms.
+- Open: V_off spread over 20 samples is 0.84 mV at typ (row) but 1.19 mV at slow_cold (the plan's
+  budget is 1 mV at every corner). Cause: the absolute width spread (4 nm) of Msw's and Man's
+  overlaps, about 0.16 fA at slow_cold, over the 0.24 pS of conductance there. Levers: Ma and C_fb
+  about 40 % larger (same tau), or a wider Man at half the voltage.
+- Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
+  0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
+  sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
+  chain's current densities (pFETs sparser, Nf denser) or a third pair.
+
 - nFET-input amplifier (first cut): vout sat at 0.10-0.24 V at fast_hot (sg13_lv nFET V_GS at
   10 nA is 0.13 V at tt, 0.20 V at ss and 0.035 V at ff 70 C), the cascode had under 100 mV, the
   nFET reset switch sat at V_GS = -0.15 V and leaked hundreds of pS across the adaptive element:
