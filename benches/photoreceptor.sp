@@ -67,10 +67,10 @@ xdut pd vout rst rst_b en en_b vbp vcas vdda 0 photoreceptor
 .option abstol=1e-16 gmin=1e-16
 
 .control
-* ---- 1. DC levels, reset closed, from a power-up transient through 100 pA,
-* 110 pA, 1 nA, 1.1 nA and 10 nA (an operating point once converged to a
-* state that breaks KCL): the window left in the array's input range (0.5 V
-* to vdda - 0.25 V), the DC log step for +10 % ----
+* ---- DC levels in reset ----
+* A power-up transient through 100 pA, 110 pA, 1 nA, 1.1 nA and 10 nA (an
+* operating point once converged to a state that breaks KCL); top and bot are
+* the window left in the array's input range, 0.5 V to vdda - 0.25 V.
 save v(vout) v(xdut.vfb) v(xdut.y) v(xdut.vll) i(vdd)
 alterparam en0=1
 alterparam rst0=1
@@ -118,10 +118,10 @@ print vx_mv vk_mv va_mv i_active_na
 alterparam lv=0
 alterparam ibg=1e-9
 
-* ---- 2. transient at 1 nA: wake from power-down with the reset closed,
-* release at trel, +10 % at tsn, back at tsd. A step's size is taken 0.6 ms
-* after it (seven rise times, before the adaptation takes more than 3 %), and
-* its overshoot is the peak above that value ----
+* ---- wake and steps, 1 nA ----
+* Release at trel, +10 % at tsn, back at tsd. A step's size is taken 0.6 ms
+* after it (seven rise times, before the adaptation takes 3 %), its overshoot
+* is the peak above that.
 save v(vout) v(xdut.vfb)
 alterparam en0=0
 alterparam rst0=1
@@ -156,8 +156,8 @@ print a1_eff_down overshoot_down_pct
 let swing_mv = a1_eff*$dcstep*(1 + ln(1/0.9)/ln(1.1))
 print swing_mv
 
-* ---- 2b. 100 Hz flicker of 10 % depth at 1 nA after the release: the
-* receptor's own ripple, peak to peak over 20-30 ms ----
+* ---- 100 Hz flicker ----
+* 10 % depth at 1 nA after the release: the receptor's own ripple.
 alterparam fl=1
 alterparam tsn=40m
 alterparam tsd=50m
@@ -168,9 +168,9 @@ meas tran fmin min v(vout) from=20m to=30m
 let ripple_100hz_mv = 1e3*(fmax - fmin)
 print ripple_100hz_mv
 
-* ---- 2c. 100 pA: vfb at the wake-up sequence's rst_pr fall against its
-* final value; then, released at 5 ms, +10 % at 15 ms, its size taken 3 ms
-* after it ----
+* ---- wake and step, 100 pA ----
+* vfb at the rst_pr fall against its final value; then, released at 5 ms,
+* +10 % at 15 ms, its size taken 3 ms after it.
 alterparam fl=0
 alterparam ibg=1e-10
 alterparam rst0=1
@@ -198,8 +198,8 @@ meas tran lt90 when v(vout)=ln0+0.9*(ln1-ln0) cross=1 from=15m
 let rise_lo_us = (lt90 - lt10)*1e6
 print vfb_err_100p_mv a1_eff_lo overshoot_lo_pct rise_lo_us
 
-* ---- 3. adaptation at 1 nA: released at trel, a +10 % step at 5 s whose
-* excess over the new DC level decays with tau_adapt ----
+* ---- adaptation time constant ----
+* A +10 % step at 5 s: its excess over the new DC level decays with tau.
 alterparam ibg=1e-9
 alterparam trel=569.324u
 alterparam tsn=5
@@ -225,9 +225,10 @@ if x3 >= x1
 end
 print tau_adapt_s
 
-* ---- 4. power-down, photocurrent off: the block's vdda current, and apart
-* the gate currents its gates draw from en, en_b, rst, rst_b and from the
-* pulled bias lines; then 10 nA of light: the pd clamp ----
+* ---- power-down share ----
+* Photocurrent off: the block's vdda current, and apart what its gates draw
+* from en, en_b, rst, rst_b and the pulled bias lines; then the pd clamp at
+* 10 nA of light.
 alterparam en0=0
 alterparam en1=0
 alterparam rst0=1
@@ -257,8 +258,9 @@ meas tran vpd_pd avg v(pd) from=0.3m to=0.5m
 let pd_clamp_mv = 1e3*vpd_pd
 print pd_clamp_mv
 
-* capacitor ratio (C_fb + C_in)/C_fb from the drawn sizes (1.5 fF/um2 of area
-* and 0.04 fF/um of edge, as in the kit's cmim card)
+* ---- divider ratio ----
+* (C_fb + C_in)/C_fb from the drawn sizes (1.5 fF/um2 and 0.04 fF/um of
+* edge, as in the kit's cmim card)
 let cfb = 1.5*11*11 + 0.04*4*11
 let cin = 1.5*(20*20 + 65*65) + 0.04*4*(20 + 65)
 let cap_ratio = (cfb + cin)/cfb

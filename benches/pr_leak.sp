@@ -64,10 +64,10 @@ xlcl voc 0 pdk 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.
 .option abstol=1e-16 gmin=1e-16
 
 .control
-* ---- power-up, reset closed: the sector level at {ibg}; then the leak
-* balance: vout - vfb where the currents into vfb cancel, the adaptive
-* conductance about it, and tau = C_fb/g with C_fb = 183 fF drawn plus
-* 30 fF of Ma's and Man's gates ----
+* ---- level and leak balance ----
+* The sector level after power-up; vout - vfb where the currents into vfb
+* cancel, the conductance about it, and tau = C_fb/g (183 fF drawn and 30 fF
+* of Ma's and Man's gates).
 save v(vout) i(vfbm) v(vvo) i(vclm)
 tran 10u 2.003 0 5m uic
 meas tran vrst find v(vout) at=2.9m

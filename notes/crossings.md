@@ -52,7 +52,7 @@ typ-only row (20 samples).
 Benches benches/photoreceptor.sp and benches/pr_leak.sp (schematic), run once at the six
 crossing corners: `signoff sim signoff/crossings.toml photoreceptor pr_leak --corner
 ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0 -j 2` (out folder
-build/xc of the pr worktree, commit of this note's branch). Rows of signoff/photoreceptor.toml at
+build/xc of the pr worktree, at the commit that adds this section). Rows of signoff/photoreceptor.toml at
 1 nA; X = vdda - vout in reset; top and bottom: the window left at 1 nA in the array's input range
 (0.5 V to vdda - 0.25 V).
 
