@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 """specring channel bench (a signoff command bench).
 
-Runs, in $SIGNOFF_DIR, two plain ngspice decks built from the kit header and
+Runs, in $SIGNOFF_DIR, three plain ngspice decks built from the kit header and
 cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
 1. benches/channel.sp: the whole channel, cal_fsm on transistors, a transient
-   from power-down through calibration to a +10 % step on sector 0;
-2. benches/channel_op.sp: an operating point of the analog core at the final
+   from power-down through the wake-up and calibration to 1.42 ms, about 60 us
+   after done, where cal_fsm's clock is gated and its outputs are static;
+2. benches/channel_post.sp: the analog core from there to 2.9 ms, cal_fsm's
+   outputs held at their final levels, the adaptive nodes (vrcp_k, vfb_k, vout,
+   vfb2) starting from the first run's voltages (.ic), a +10 % step on sector 0
+   at 2.0 ms. The split keeps 1.5 ms of clock edges, at which the stdcell
+   netlist sets every time step, out of the run (design review R10);
+3. benches/channel_op.sp: an operating point of the analog core at the final
    trim code with every adaptive element conducting: the settled post-trim
    baseline (design review, second round, case 1).
 
@@ -15,11 +21,12 @@ Figures printed (name = number):
   cal_time_ms      en to the first time at which done = 1 and vout stays within
                    5 mV of the settled baseline until the stimulus (2.0 ms);
                    left out, with a note, if that never holds (the row fails)
-  i_active_ua      vdda + vddd + ibias current, mean over 1.6-2.0 ms (DONE)
-  code, err, done  the trim code at 1.9 ms, err and done levels (0/1)
+  i_active_ua      vdda and ibias current over 1.6-2.0 ms, and vddd current
+                   over 1.38-1.42 ms (after done; cal_fsm is static from there)
+  code, err, done  the trim code, err and done levels (0/1) at 1.415 ms
   baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
   settle_err_mv    |vout at done - the settled baseline|
-  run_min          this run's wall time (both decks), minutes (R10)
+  run_min          this run's wall time (all decks), minutes (R10)
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
 The measurement functions are tested by tests/test_channel.py.
 """
@@ -30,7 +37,8 @@ import sys
 import time
 
 EN_T = 0.1e-3      # en rises (channel_circuit.sp)
-STIM_T = 2.0e-3    # the step on sector 0 (channel.sp)
+T_HAND = 1.42e-3   # the hand-over from channel.sp to channel_post.sp
+STIM_T = 2.0e-3    # the step on sector 0 (channel_post.sp, 0.58 ms there)
 WINDOW_V = 5e-3    # the specification's 5 mV
 
 # The FSM decks' solver settings, written into every deck:
@@ -88,23 +96,33 @@ def raw(text, name, log):
     return vals if len(vals) > 1 else vals[0]
 
 
-def read_dat(path):
-    """(t, vout, done) rows of the transient's wrdata file (columns t, vout,
-    t, done, t, vref). A missing, empty or garbled file exits non-zero."""
+def read_dat(path, nvec=3):
+    """Rows of (t, v1, v2, ...) from an ngspice wrdata file of nvec vectors
+    (each written as t, value). A missing, empty or garbled file exits
+    non-zero."""
     rows = []
     for line in open(path):
         f = line.split()
         if not f:
             continue
-        if len(f) != 6:
+        if len(f) != 2 * nvec:
             sys.exit("unparsed line in %s: %r" % (path, line))
         try:
-            rows.append((float(f[0]), float(f[1]), float(f[3])))
+            rows.append(tuple([float(f[0])] + [float(f[2 * k + 1]) for k in range(nvec)]))
         except ValueError:
             sys.exit("unparsed line in %s: %r" % (path, line))
     if not rows:
         sys.exit("%s is empty" % path)
     return rows
+
+
+def stitch(first, second, t_hand, done):
+    """(t, vout, done) rows of the whole timeline: the calibration run's up to
+    the hand-over, then the second run's (t, vout) shifted by it, with done at
+    its level at the hand-over."""
+    out = [(t, vo, dn) for t, vo, dn, *_ in first if t < t_hand]
+    out += [(t + t_hand, vo, done) for t, vo in second]
+    return out
 
 
 def cal_time(rows, vsettled, vhalf, t_stim=STIM_T, window=WINDOW_V):
@@ -146,26 +164,36 @@ def main():
     t_done = raw(t, "raw_t_done", tran_log)
     done = raw(t, "raw_done", tran_log)
     err = raw(t, "raw_err", tran_log)
-    bits = raw(t, "raw_bits", tran_log)
-    vbase = raw(t, "raw_vbase", tran_log)
-    vrefbase = raw(t, "raw_vrefbase", tran_log)
-    vpeak = raw(t, "raw_vpeak", tran_log)
-    ia, idd, ih = raw(t, "raw_currents", tran_log)
-    code = code_of(bits, vhalf)
+    idd = raw(t, "raw_ivddd", tran_log)
+    code = code_of([raw(t, "raw_bit%d" % k, tran_log) for k in range(8)], vhalf)
+    state = [("xdut.vrcp%d" % k, raw(t, "raw_vrcp%d" % k, tran_log)) for k in range(8)]
+    state += [("xdut.xpr%d.vfb" % k, raw(t, "raw_vfb%d" % k, tran_log)) for k in range(8)]
+    state += [("vout", raw(t, "raw_vout", tran_log)), ("xdut.xro.vfb2", raw(t, "raw_vfb2", tran_log))]
 
-    op_params = "\n.param " + " ".join("c%d=%d" % (k, (code >> k) & 1) for k in range(8)) + "\n"
+    codes = "\n.param " + " ".join("c%d=%d" % (k, (code >> k) & 1) for k in range(8)) + "\n"
+    ics = "\n".join(".ic v(%s)=%.9g" % nv for nv in state) + "\n"
+    post_log = os.path.join(rdir, "channel_post.log")
+    p = run(rdir, deck(rdir, root, header, netlist, "channel_post.sp", "channel_post.sp",
+                       codes + ics), post_log)
+    vbase = raw(p, "raw_vbase", post_log)
+    vrefbase = raw(p, "raw_vrefbase", post_log)
+    vpeak = raw(p, "raw_vpeak", post_log)
+    ia = raw(p, "raw_ivdda", post_log)
+    ih = raw(p, "raw_ibias", post_log)
+
     op_log = os.path.join(rdir, "channel_op.log")
     vsettled = None
     try:
-        o = run(rdir, deck(rdir, root, header, netlist, "channel_op.sp", "channel_op.sp", op_params), op_log)
+        o = run(rdir, deck(rdir, root, header, netlist, "channel_op.sp", "channel_op.sp", codes), op_log)
         vsettled = raw(o, "raw_vsettled", op_log)
     except SystemExit as e:
         # No settled baseline: cal_time_ms and settle_err_mv are left out, so
-        # their rows get no value at this corner and fail; the transient's own
-        # figures stand.
+        # their rows get no value at this corner and fail; the transients'
+        # own figures stand.
         print("note: no settled baseline: %s" % e)
 
-    rows = read_dat(os.path.join(rdir, "channel.dat"))
+    first = read_dat(os.path.join(rdir, "channel.dat"), 3)
+    rows = stitch(first, read_dat(os.path.join(rdir, "channel_post.dat"), 1), T_HAND, done)
     print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
     if vsettled is not None:
         ct = cal_time(rows, vsettled, vhalf)

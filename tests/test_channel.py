@@ -88,6 +88,24 @@ class Others(unittest.TestCase):
             channel.raw("raw_x = 1 two\n", "raw_x", "log")
 
 
+class Stitch(unittest.TestCase):
+    def test_hand_over(self):
+        first = [(0.0, 0.70, 0.0, 0.6), (1.0e-3, 0.71, 1.2, 0.6), (1.42e-3, 0.72, 1.2, 0.6)]
+        second = [(0.0, 0.72), (0.5e-3, 0.73)]
+        rows = channel.stitch(first, second, 1.42e-3, 1.2)
+        self.assertEqual([r[0] for r in rows], [0.0, 1.0e-3, 1.42e-3, 1.92e-3])
+        self.assertEqual(rows[-1], (1.92e-3, 0.73, 1.2))
+
+    def test_cal_time_across_the_hand_over(self):
+        rows = waveform(tau=10e-6, t_end=1.42e-3 - DT)
+        post = [(t, VS) for t in [k * DT for k in range(0, 700)]]
+        whole = channel.stitch(rows, post, 1.42e-3, 1.2)
+        self.assertAlmostEqual(channel.cal_time(whole, VS, VH), expected(tau=10e-6), delta=2 * DT)
+        bad = [(t, VS + (0.01 if 0.2e-3 < t < 0.21e-3 else 0)) for t, _ in post]
+        whole = channel.stitch(rows, bad, 1.42e-3, 1.2)
+        self.assertAlmostEqual(channel.cal_time(whole, VS, VH), 1.42e-3 + 0.21e-3, delta=2 * DT)
+
+
 class ReadDat(unittest.TestCase):
     def write(self, text):
         f = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
@@ -97,7 +115,11 @@ class ReadDat(unittest.TestCase):
 
     def test_good(self):
         p = self.write(" 0.0 0.7 0.0 0.0 0.0 0.69\n 1e-6 0.71 1e-6 1.2 1e-6 0.69\n")
-        self.assertEqual(channel.read_dat(p), [(0.0, 0.7, 0.0), (1e-6, 0.71, 1.2)])
+        self.assertEqual(channel.read_dat(p), [(0.0, 0.7, 0.0, 0.69), (1e-6, 0.71, 1.2, 0.69)])
+        p = self.write(" 0.0 0.7\n 1e-6 0.71\n")
+        self.assertEqual(channel.read_dat(p, 1), [(0.0, 0.7), (1e-6, 0.71)])
+        with self.assertRaises(SystemExit):
+            channel.read_dat(p, 3)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(SystemExit):
