@@ -11,7 +11,10 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
    outputs held at their final levels, the adaptive nodes (vrcp_k, vfb_k, vout,
    vfb2) starting from the first run's voltages (.ic), a +10 % step on sector 0
    at 2.0 ms. The split keeps 1.5 ms of clock edges, at which the stdcell
-   netlist sets every time step, out of the run (design review R10);
+   netlist sets every time step, out of the run (design review R10). Checked
+   once on the core at typ (a continuous 2 ms run against a hand-over at
+   1.42 ms with these 18 nodes): vout agreed within 16 uV 0.18 ms after the
+   hand-over and 5 uV at 2.0 ms;
 3. benches/channel_op.sp: an operating point of the analog core at the final
    trim code with every adaptive element conducting: the settled post-trim
    baseline (design review, second round, case 1).
@@ -168,7 +171,7 @@ def main():
     code = code_of([raw(t, "raw_bit%d" % k, tran_log) for k in range(8)], vhalf)
     state = [("xdut.vrcp%d" % k, raw(t, "raw_vrcp%d" % k, tran_log)) for k in range(8)]
     state += [("xdut.xpr%d.vfb" % k, raw(t, "raw_vfb%d" % k, tran_log)) for k in range(8)]
-    state += [("vout", raw(t, "raw_vout", tran_log)), ("xdut.xro.vfb2", raw(t, "raw_vfb2", tran_log))]
+    state += [("vout", raw(t, "raw_vout", tran_log)), ("xdut.xro.vfb2", raw(t, "raw_ro_vfb2", tran_log))]
 
     codes = "\n.param " + " ".join("c%d=%d" % (k, (code >> k) & 1) for k in range(8)) + "\n"
     ics = "\n".join(".ic v(%s)=%.9g" % nv for nv in state) + "\n"

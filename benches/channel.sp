@@ -32,18 +32,42 @@ repeat 8
 end
 meas tran id avg i(vddd) from=1.38m to=1.42m
 * the adaptive nodes at the hand-over: vrcp_k and vfb_k, then vout and vfb2
-let k = 0
-repeat 8
-  meas tran s1 find v(xdut.xcore.vrcp$&k) at=1.42m
-  meas tran s2 find v(xdut.xcore.xpr$&k.vfb) at=1.42m
-  echo "raw_vrcp$&k = $&s1"
-  echo "raw_vfb$&k = $&s2"
-  let k = k + 1
-end
-meas tran s1 find v(vout) at=1.42m
-meas tran s2 find v(xdut.xcore.xro.vfb2) at=1.42m
-echo "raw_vout = $&s1"
-echo "raw_vfb2 = $&s2"
+meas tran s_r0 find v(xdut.xcore.vrcp0) at=1.42m
+meas tran s_f0 find v(xdut.xcore.xpr0.vfb) at=1.42m
+echo "raw_vrcp0 = $&s_r0"
+echo "raw_vfb0 = $&s_f0"
+meas tran s_r1 find v(xdut.xcore.vrcp1) at=1.42m
+meas tran s_f1 find v(xdut.xcore.xpr1.vfb) at=1.42m
+echo "raw_vrcp1 = $&s_r1"
+echo "raw_vfb1 = $&s_f1"
+meas tran s_r2 find v(xdut.xcore.vrcp2) at=1.42m
+meas tran s_f2 find v(xdut.xcore.xpr2.vfb) at=1.42m
+echo "raw_vrcp2 = $&s_r2"
+echo "raw_vfb2 = $&s_f2"
+meas tran s_r3 find v(xdut.xcore.vrcp3) at=1.42m
+meas tran s_f3 find v(xdut.xcore.xpr3.vfb) at=1.42m
+echo "raw_vrcp3 = $&s_r3"
+echo "raw_vfb3 = $&s_f3"
+meas tran s_r4 find v(xdut.xcore.vrcp4) at=1.42m
+meas tran s_f4 find v(xdut.xcore.xpr4.vfb) at=1.42m
+echo "raw_vrcp4 = $&s_r4"
+echo "raw_vfb4 = $&s_f4"
+meas tran s_r5 find v(xdut.xcore.vrcp5) at=1.42m
+meas tran s_f5 find v(xdut.xcore.xpr5.vfb) at=1.42m
+echo "raw_vrcp5 = $&s_r5"
+echo "raw_vfb5 = $&s_f5"
+meas tran s_r6 find v(xdut.xcore.vrcp6) at=1.42m
+meas tran s_f6 find v(xdut.xcore.xpr6.vfb) at=1.42m
+echo "raw_vrcp6 = $&s_r6"
+echo "raw_vfb6 = $&s_f6"
+meas tran s_r7 find v(xdut.xcore.vrcp7) at=1.42m
+meas tran s_f7 find v(xdut.xcore.xpr7.vfb) at=1.42m
+echo "raw_vrcp7 = $&s_r7"
+echo "raw_vfb7 = $&s_f7"
+meas tran s_o find v(vout) at=1.42m
+meas tran s_b find v(xdut.xcore.xro.vfb2) at=1.42m
+echo "raw_vout = $&s_o"
+echo "raw_ro_vfb2 = $&s_b"
 echo "raw_t_done = $&t_done"
 echo "raw_done = $&vdone_end"
 echo "raw_err = $&verr_end"
