@@ -13,6 +13,9 @@ xi2p en_a en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u p
 xi2n en_a en_b i2m vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xi2n2 i2m en_b vss vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * gates at full bias in power-down: 0.09 um2 in all, so about 0.3 nA at fast_hot
+xcenb en_b vss cap_cmim w=26u l=26u
+* 1 pF on en_b: the line reaches every block's enables and its pull-down is weak (for
+* its off-leakage in power-down); the cap absorbs the kicks of the gates on it
 
 * --- vbn_ab: ibias into two NU under two NU cascodes on vcasn; a weak follower
 * from ibias sets the gate line, so each NU carries 10 nA at the tails' own V_DS
