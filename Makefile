@@ -9,14 +9,14 @@ JOBS    ?= $(shell nproc)
 BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias
 SIM      = signoff sim $(CONFIG)
 
-.PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean layout
+.PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean layout fsm-model
 
 # The whole channel on transistors at the typical corner (cal_fsm calibrating).
-typ:
+typ: fsm-model
 	$(SIM) channel --corner typ -j $(JOBS)
 
 # Every corner: the channel, power-down and each block deck.
-corners:
+corners: fsm-model
 	$(SIM) channel pd $(BLOCKS) --corner typ,slow_cold,fast_hot -j $(JOBS)
 
 # Fixed-seed mismatch, 50 samples at the typical corner (offsets before and
@@ -31,6 +31,14 @@ blocks:
 logic-tb:
 	bash tb/run.sh
 
+# cal_fsm's RTL compiled for the channel benches' d_cosim (Icarus):
+# build/cal_fsm.vvp.
+fsm-model: build/cal_fsm.vvp
+
+build/cal_fsm.vvp: rtl/cal_fsm.sv benches/cal_fsm_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s cal_fsm_cosim rtl/cal_fsm.sv benches/cal_fsm_cosim.sv
+
 # Regenerate spice/cal_fsm.spice from rtl/cal_fsm.sv (Yosys, sg13g2_stdcell).
 cal_fsm:
 	bash scripts/synth_cal_fsm.sh
@@ -42,7 +50,7 @@ tests:
 # The sign-off of the drawn array and of the channel, then the list of what is
 # not met or not built yet and the run times; ends with the two verdict lines,
 # the channel's last.
-test: logic-tb tests layout
+test: logic-tb tests layout fsm-model
 	@mkdir -p build
 	@set -o pipefail; rc=0; \
 	signoff run signoff/fa_ab_array.toml -j $(JOBS) 2>&1 | tee build/signoff_array.out || rc=1; \

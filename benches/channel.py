@@ -4,29 +4,30 @@
 Runs, in $SIGNOFF_DIR, three plain ngspice decks built from the kit header and
 cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
-1. benches/channel.sp: the whole channel, cal_fsm on transistors, a transient
-   from power-down through the wake-up and calibration to 1.42 ms, about 60 us
-   after done, where cal_fsm's clock is gated and its outputs are static;
-2. benches/channel_post.sp: the analog core from there to 2.9 ms, cal_fsm's
-   outputs held at their final levels, the adaptive nodes (vrcp_k, vfb_k, vout,
-   vfb2) starting from the first run's voltages (.ic), a +10 % step on sector 0
-   at 2.0 ms. The split keeps 1.5 ms of clock edges, at which the stdcell
-   netlist sets every time step, out of the run (design review R10). Checked
-   once on the core at typ (a continuous 2 ms run against a hand-over at
-   1.42 ms with these 18 nodes): vout agreed within 16 uV 0.18 ms after the
-   hand-over and 5 uV at 2.0 ms;
-3. benches/channel_op.sp: an operating point of the analog core at the final
-   trim code with every adaptive element conducting: the settled post-trim
-   baseline (design review, second round, case 1).
+1. benches/channel.sp: the analog core on transistors with cal_fsm's RTL in
+   Icarus (d_cosim, build/cal_fsm.vvp from make fsm-model), a transient from
+   power-down through the wake-up and calibration to a +10 % step on sector 0
+   at 2.0 ms, to 2.9 ms;
+2. the settled post-trim baseline (design review, second round, case 1):
+   vout once the readout's adaptive element has carried vfb2's leakage, that
+   is vfb2 at 1.9 ms plus the readout's settled V_off from its leak balance
+   at this corner (benches/ro_vfb2.py; a plain operating point of the floating
+   nodes lands on false solutions);
+3. benches/fsm.sp: cal_fsm's stdcell netlist on transistors behind its clock
+   input, its comparator input replaying the decisions of run 1: the trim code
+   and timing it reaches on transistors, and its vddd current once done.
 
 Figures printed (name = number):
   peak_mv          vout peak in 2.0-2.9 ms over its mean in 1.9-2.0 ms
   cal_time_ms      en to the first time at which done = 1 and vout stays within
                    5 mV of the settled baseline until the stimulus (2.0 ms);
                    left out, with a note, if that never holds (the row fails)
-  i_active_ua      vdda and ibias current over 1.6-2.0 ms, and vddd current
-                   over 1.38-1.42 ms (after done; cal_fsm is static from there)
-  code, err, done  the trim code, err and done levels (0/1) at 1.415 ms
+  i_active_ua      vdda and ibias current over 1.6-2.0 ms (run 1) and the
+                   stdcell netlist's vddd current once done (run 3); left out
+                   if run 3 fails, as fsm_match is
+  code, err, done  the trim code, err and done levels (0/1) at 1.9 ms
+  fsm_match        1 if the stdcell netlist on transistors ends at the same code,
+                   err and done as the RTL and raises done within 0.1 cycle of it
   baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
   settle_err_mv    |vout at done - the settled baseline|
   run_min          this run's wall time (all decks), minutes (R10)
@@ -39,36 +40,45 @@ import subprocess
 import sys
 import time
 
-EN_T = 0.1e-3      # en rises (channel_circuit.sp)
-T_HAND = 1.42e-3   # the hand-over from channel.sp to channel_post.sp
-STIM_T = 2.0e-3    # the step on sector 0 (channel_post.sp, 0.58 ms there)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ro_vfb2  # noqa: E402  the readout's leak balance, for the settled baseline
+
+EN_T = 0.1e-3      # en rises (channel_circuit.sp, fsm.sp)
+STIM_T = 2.0e-3    # the step on sector 0 (channel.sp)
+CYCLE = 30.518e-6  # the host clock's period
+# the adaptive nodes printed at 1.9 ms
+STATE = ["xdut.vrcp%d" % k for k in range(8)] + ["xdut.xpr%d.vfb" % k for k in range(8)] + \
+        ["vout", "xdut.xro.vfb2"]
 WINDOW_V = 5e-3    # the specification's 5 mV
 
-# The FSM decks' solver settings, written into every deck:
-# - The stdcell FSM's edges stall gear ("timestep too small" at a clock edge,
-#   on pd0, en_b or a code line): 1 fF from every node to ground (cshunt, far
-#   below any node's own capacitance) takes the nodes without capacitance out
-#   of the Newton trouble.
-# - reltol 1e-4: at 1e-3 the FSM's cycle counter raced in WAKE (rst_pr fell
-#   after 8 cycles, not 16), a simulation artefact that 1e-4 and the Icarus
-#   test do not show. abstol 1e-14 for the nA-level branches.
-# - The transient adds itl1 and itl6 (Newton and source-stepping iterations)
-#   at 1000: the whole channel's operating point failed at slow_cold with the
-#   defaults; the core's operating point deck keeps the defaults.
-OPTIONS = ".option reltol=1e-4 abstol=1e-14 cshunt=1e-15"
+# Solver settings written into every deck: 1 fF from every node to ground
+# (cshunt, far below any node's own capacitance) keeps nodes without
+# capacitance out of Newton trouble at the logic's edges; reltol 1e-4 (at 1e-3
+# the stdcell FSM's cycle counter raced in WAKE); abstol 1e-14 for the nA-level
+# branches in the transients, 1e-17 in the operating point, whose floating
+# feedback nodes balance femtoampere currents through picosiemens (1e-14 would
+# leave millivolts of error on them). itl1 and itl6 at 1000: the whole
+# channel's operating point failed at slow_cold with the defaults.
+OPTIONS = ".option reltol=1e-4 cshunt=1e-15"
 
 
-def deck(rdir, root, header, netlist, name, body, params="", options=""):
+def deck(rdir, root, header, netlist, name, body, params="", options="", edit=None):
     """Write one deck into the run folder: header, cells, the top level, the
-    body, then the row's parameters last (as signoff does), so that the
-    body's own defaults for hand runs do not win."""
+    body (with $ROOT made the project's path, and `edit` applied to its text),
+    then the row's parameters last (as signoff does), so that the body's own
+    defaults for hand runs do not win."""
     path = os.path.join(rdir, name)
+    text = open(os.path.join(root, "benches", body)).read().replace("$ROOT", root)
+    if not text.startswith("*"):
+        text = "* " + text  # the body's own title line, below this deck's
+    if edit:
+        text = edit(text)
     with open(path, "w") as f:
         f.write("* specring channel bench, assembled by benches/channel.py\n")
         f.write(".include %s\n.include %s\n" % (header, netlist))
         f.write(OPTIONS + options + "\n")
         f.write(".include %s\n" % os.path.join(root, "spice", "specring.sp"))
-        f.write(open(os.path.join(root, "benches", body)).read())
+        f.write(text)
         f.write(params)
         for name in ("ibg", "tclk_edge"):
             if os.environ.get("SIGNOFF_" + name.upper()):
@@ -119,20 +129,11 @@ def read_dat(path, nvec=3):
     return rows
 
 
-def stitch(first, second, t_hand, done):
-    """(t, vout, done) rows of the whole timeline: the calibration run's up to
-    the hand-over, then the second run's (t, vout) shifted by it, with done at
-    its level at the hand-over."""
-    out = [(t, vo, dn) for t, vo, dn, *_ in first if t < t_hand]
-    out += [(t + t_hand, vo, done) for t, vo in second]
-    return out
-
-
 def cal_time(rows, vsettled, vhalf, t_stim=STIM_T, window=WINDOW_V):
     """The first time from which done = 1 and |vout - vsettled| <= window
     hold at every sample until t_stim; None if that never happens."""
     since = None
-    for t, vo, dn in rows:
+    for t, vo, dn, *_ in rows:
         if t >= t_stim:
             break
         good = dn > vhalf and abs(vo - vsettled) <= window
@@ -153,50 +154,77 @@ def code_of(bits, vhalf):
     return sum((1 if b > vhalf else 0) << k for k, b in enumerate(bits))
 
 
+def replay_pwl(decisions, vddd):
+    """A PWL for the stdcell FSM's cmp input: each evaluation cycle's decision
+    (rise, fall, level) held from 1 us after clk_cmp rises to 1 us after it
+    falls, 0 elsewhere; decisions in time order."""
+    pts = [(0.0, 0.0)]
+    for tr, tf, lvl in decisions:
+        v = vddd if lvl > vddd / 2 else 0.0
+        pts += [(tr + 1e-6, 0.0), (tr + 1.01e-6, v), (tf + 1e-6, v), (tf + 1.01e-6, 0.0)]
+    for a, b in zip(pts, pts[1:]):
+        if b[0] <= a[0]:
+            sys.exit("replay_pwl: evaluation cycles out of order at %g s" % b[0])
+    return "pwl(" + " ".join("%.9g %.6g" % p for p in pts) + ")"
+
+
 def main():
     start = time.time()
     root = os.getcwd()
     rdir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vhalf = float(os.environ["SIGNOFF_VDDD"]) / 2
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    vhalf = vddd / 2
+    if not os.path.exists(os.path.join(root, "build", "cal_fsm.vvp")):
+        sys.exit("no build/cal_fsm.vvp: run make fsm-model")
 
     tran_log = os.path.join(rdir, "channel_tran.log")
     t = run(rdir, deck(rdir, root, header, netlist, "channel_tran.sp", "channel.sp",
-                       options=" itl1=1000 itl6=1000"), tran_log)
+                       options=" abstol=1e-14 itl1=1000 itl6=1000"), tran_log)
     t_done = raw(t, "raw_t_done", tran_log)
     done = raw(t, "raw_done", tran_log)
     err = raw(t, "raw_err", tran_log)
-    idd = raw(t, "raw_ivddd", tran_log)
     code = code_of([raw(t, "raw_bit%d" % k, tran_log) for k in range(8)], vhalf)
-    state = [("xdut.vrcp%d" % k, raw(t, "raw_vrcp%d" % k, tran_log)) for k in range(8)]
-    state += [("xdut.xpr%d.vfb" % k, raw(t, "raw_vfb%d" % k, tran_log)) for k in range(8)]
-    state += [("vout", raw(t, "raw_vout", tran_log)), ("xdut.xro.vfb2", raw(t, "raw_ro_vfb2", tran_log))]
+    decisions = [raw(t, "raw_cmp%d" % k, tran_log) for k in range(1, 9)]
+    vbase = raw(t, "raw_vbase", tran_log)
+    vrefbase = raw(t, "raw_vrefbase", tran_log)
+    vpeak = raw(t, "raw_vpeak", tran_log)
+    ia, ih = raw(t, "raw_currents", tran_log)
+    state = [(n, raw(t, "raw_%s" % n.replace(".", "_"), tran_log)) for n in STATE]
 
-    codes = "\n.param " + " ".join("c%d=%d" % (k, (code >> k) & 1) for k in range(8)) + "\n"
-    ics = "\n".join(".ic v(%s)=%.9g" % nv for nv in state) + "\n"
-    post_log = os.path.join(rdir, "channel_post.log")
-    p = run(rdir, deck(rdir, root, header, netlist, "channel_post.sp", "channel_post.sp",
-                       codes + ics), post_log)
-    vbase = raw(p, "raw_vbase", post_log)
-    vrefbase = raw(p, "raw_vrefbase", post_log)
-    vpeak = raw(p, "raw_vpeak", post_log)
-    ia = raw(p, "raw_ivdda", post_log)
-    ih = raw(p, "raw_ibias", post_log)
-
-    op_log = os.path.join(rdir, "channel_op.log")
+    # The settled baseline: the loop holds vfb2 at its DC level (set by the
+    # readout's input current and its amplifier's balance point), so once the
+    # adaptive element has carried vfb2's leakage vout = vfb2 + V_off, with
+    # V_off from the readout's own leak balance (benches/ro_vfb2.py) at this
+    # corner. The receptors' offsets move the eight nominal sectors alike,
+    # which the antibumps reject.
     vsettled = None
     try:
-        o = run(rdir, deck(rdir, root, header, netlist, "channel_op.sp", "channel_op.sp", codes), op_log)
-        vsettled = raw(o, "raw_vsettled", op_log)
+        voff = ro_vfb2.measure(rdir, header, open(netlist).read())["voff"]
+        vsettled = dict(state)["xdut.xro.vfb2"] + voff
+        print("voff_ro_mv = %.4g" % (voff * 1e3))
     except SystemExit as e:
         # No settled baseline: cal_time_ms and settle_err_mv are left out, so
-        # their rows get no value at this corner and fail; the transients'
+        # their rows get no value at this corner and fail; the transient's
         # own figures stand.
         print("note: no settled baseline: %s" % e)
 
-    first = read_dat(os.path.join(rdir, "channel.dat"), 3)
-    rows = stitch(first, read_dat(os.path.join(rdir, "channel_post.dat"), 1), T_HAND, done)
+    fsm_log = os.path.join(rdir, "fsm.log")
+    cmp_src = "vcmp cmp 0 " + replay_pwl(decisions, vddd)
+    fsm = None
+    try:
+        f = run(rdir, deck(rdir, root, header, netlist, "fsm.sp", "fsm.sp", options=" abstol=1e-14",
+                           edit=lambda x: fsm_replay(x, cmp_src)), fsm_log)
+        fsm = (int(round(raw(f, "code", fsm_log))), int(round(raw(f, "err", fsm_log))),
+               int(round(raw(f, "done", fsm_log))), raw(f, "cycles_done", fsm_log),
+               -raw(f, "i_vddd_done_na", fsm_log) * 1e-9)
+    except SystemExit as e:
+        # No stdcell run: fsm_match and i_active_ua (which needs its vddd
+        # current) are left out, so their rows fail here; the rest stands.
+        print("note: no stdcell FSM run: %s" % e)
+
+    rows = read_dat(os.path.join(rdir, "channel.dat"), 3)
     print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
     if vsettled is not None:
         ct = cal_time(rows, vsettled, vhalf)
@@ -207,16 +235,31 @@ def main():
             print("cal_time_ms = %.4g" % ((ct - EN_T) * 1e3))
         print("settle_err_mv = %.4g" % (abs(value_at(rows, t_done) - vsettled) * 1e3))
         print("vout_settled_v = %.4g" % vsettled)
-    print("i_active_ua = %.4g" % (-(ia + idd + ih) * 1e6))
+    if fsm is not None:
+        print("i_active_ua = %.4g" % (-(ia + fsm[4] + ih) * 1e6))
+        print("i_vddd_ua = %.4g" % (-fsm[4] * 1e6))
     print("i_vdda_ua = %.4g" % (-ia * 1e6))
-    print("i_vddd_ua = %.4g" % (-idd * 1e6))
     print("code = %d" % code)
     print("err = %d" % (1 if err > vhalf else 0))
     print("done = %d" % (1 if done > vhalf else 0))
     print("t_done_ms = %.4g" % ((t_done - EN_T) * 1e3))
+    if fsm is not None:
+        rtl_cycles = (t_done - EN_T) / CYCLE
+        match = (fsm[0] == code and fsm[1] == (1 if err > vhalf else 0)
+                 and fsm[2] == (1 if done > vhalf else 0) and abs(fsm[3] - rtl_cycles) <= 0.1)
+        print("fsm_code = %d" % fsm[0])
+        print("fsm_cycles_done = %.4g" % fsm[3])
+        print("fsm_match = %d" % (1 if match else 0))
     print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
     print("vout_base_v = %.4g" % vbase)
     print("run_min = %.3g" % ((time.time() - start) / 60))
+
+
+def fsm_replay(text, cmp_src):
+    """benches/fsm.sp with its stuck comparator replaced by the replay."""
+    if text.count("\nvcmp cmp 0 0\n") != 1:
+        sys.exit("fsm.sp: no single 'vcmp cmp 0 0' line to replace")
+    return text.replace("\nvcmp cmp 0 0\n", "\n" + cmp_src + "\n")
 
 
 if __name__ == "__main__":

@@ -1,75 +1,87 @@
-* specring channel bench, calibration: the whole channel with cal_fsm on transistors
+* specring channel bench: the analog core on transistors with cal_fsm's RTL
 * (assembled and run by benches/channel.py). en rises at 0.1 ms; done comes 41
-* cycles later (about 1.36 ms); the run stops at 1.42 ms, where cal_fsm's
-* clock is gated and its outputs are static, and hands the adaptive nodes'
-* voltages to benches/channel_post.sp.
+* cycles later (about 1.36 ms); +10 % on sector 0 at 2.0 ms; stop at 2.9 ms.
 .param ibg=1n
 .param ibias_val=20n
-* host clock edges, driven through 1 kOhm (the clock input's stated range: 2-10 ns)
-.param tclk_edge=2n
-.param step=0 tstep0=30m
-.param fd=0 ff=100 fph=0
+.param step=0.1 tstep0=2.0m
 .include benches/channel_circuit.sp
+.model fsm_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 
 .control
-save v(vout) v(xdut.vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(code7) i(vddd)
-+ v(xdut.xcore.vrcp0) v(xdut.xcore.vrcp1) v(xdut.xcore.vrcp2) v(xdut.xcore.vrcp3)
-+ v(xdut.xcore.vrcp4) v(xdut.xcore.vrcp5) v(xdut.xcore.vrcp6) v(xdut.xcore.vrcp7)
-+ v(xdut.xcore.xpr0.vfb) v(xdut.xcore.xpr1.vfb) v(xdut.xcore.xpr2.vfb) v(xdut.xcore.xpr3.vfb)
-+ v(xdut.xcore.xpr4.vfb) v(xdut.xcore.xpr5.vfb) v(xdut.xcore.xpr6.vfb) v(xdut.xcore.xpr7.vfb)
-+ v(xdut.xcore.xro.vfb2)
-tran 1u 1.42m 0 5u
-wrdata channel.dat v(vout) v(done) v(xdut.vref)
+save v(vout) v(vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(code5) v(code6) v(code7) v(cmp) v(clk_cmp) i(vdda) i(vhost)
++ v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vrcp2) v(xdut.vrcp3) v(xdut.vrcp4) v(xdut.vrcp5)
++ v(xdut.vrcp6) v(xdut.vrcp7) v(xdut.xpr0.vfb) v(xdut.xpr1.vfb) v(xdut.xpr2.vfb) v(xdut.xpr3.vfb)
++ v(xdut.xpr4.vfb) v(xdut.xpr5.vfb) v(xdut.xpr6.vfb) v(xdut.xpr7.vfb) v(vout) v(xdut.xro.vfb2)
+tran 1u 2.9m 0 5u
+wrdata channel.dat v(vout) v(done) v(vref)
 meas tran t_done when v(done)=0.6 rise=1
-meas tran vdone_end find v(done) at=1.415m
-meas tran verr_end find v(err) at=1.415m
+meas tran vdone_end find v(done) at=1.9m
+meas tran verr_end find v(err) at=1.9m
 let k = 0
 repeat 8
-  meas tran bk find v(code$&k) at=1.415m
+  meas tran bk find v(code$&k) at=1.9m
   echo "raw_bit$&k = $&bk"
   let k = k + 1
 end
-meas tran id avg i(vddd) from=1.38m to=1.42m
-* the adaptive nodes at the hand-over: vrcp_k and vfb_k, then vout and vfb2
-meas tran s_r0 find v(xdut.xcore.vrcp0) at=1.42m
-meas tran s_f0 find v(xdut.xcore.xpr0.vfb) at=1.42m
-echo "raw_vrcp0 = $&s_r0"
-echo "raw_vfb0 = $&s_f0"
-meas tran s_r1 find v(xdut.xcore.vrcp1) at=1.42m
-meas tran s_f1 find v(xdut.xcore.xpr1.vfb) at=1.42m
-echo "raw_vrcp1 = $&s_r1"
-echo "raw_vfb1 = $&s_f1"
-meas tran s_r2 find v(xdut.xcore.vrcp2) at=1.42m
-meas tran s_f2 find v(xdut.xcore.xpr2.vfb) at=1.42m
-echo "raw_vrcp2 = $&s_r2"
-echo "raw_vfb2 = $&s_f2"
-meas tran s_r3 find v(xdut.xcore.vrcp3) at=1.42m
-meas tran s_f3 find v(xdut.xcore.xpr3.vfb) at=1.42m
-echo "raw_vrcp3 = $&s_r3"
-echo "raw_vfb3 = $&s_f3"
-meas tran s_r4 find v(xdut.xcore.vrcp4) at=1.42m
-meas tran s_f4 find v(xdut.xcore.xpr4.vfb) at=1.42m
-echo "raw_vrcp4 = $&s_r4"
-echo "raw_vfb4 = $&s_f4"
-meas tran s_r5 find v(xdut.xcore.vrcp5) at=1.42m
-meas tran s_f5 find v(xdut.xcore.xpr5.vfb) at=1.42m
-echo "raw_vrcp5 = $&s_r5"
-echo "raw_vfb5 = $&s_f5"
-meas tran s_r6 find v(xdut.xcore.vrcp6) at=1.42m
-meas tran s_f6 find v(xdut.xcore.xpr6.vfb) at=1.42m
-echo "raw_vrcp6 = $&s_r6"
-echo "raw_vfb6 = $&s_f6"
-meas tran s_r7 find v(xdut.xcore.vrcp7) at=1.42m
-meas tran s_f7 find v(xdut.xcore.xpr7.vfb) at=1.42m
-echo "raw_vrcp7 = $&s_r7"
-echo "raw_vfb7 = $&s_f7"
-meas tran s_o find v(vout) at=1.42m
-meas tran s_b find v(xdut.xcore.xro.vfb2) at=1.42m
-echo "raw_vout = $&s_o"
-echo "raw_ro_vfb2 = $&s_b"
+* the comparator's decision in each of the eight evaluation cycles, read 1 us
+* before clk_cmp falls, with the cycle's times (for the stdcell FSM's replay)
+let k = 1
+repeat 8
+  meas tran tr when v(clk_cmp)=0.6 rise=$&k
+  meas tran tf when v(clk_cmp)=0.6 fall=$&k
+  let tq = tf - 1u
+  meas tran cq find v(cmp) at=$&tq
+  echo "raw_cmp$&k = $&tr $&tf $&cq"
+  let k = k + 1
+end
+meas tran vbase avg v(vout) from=1.9m to=2.0m
+meas tran vrefbase avg v(vref) from=1.9m to=2.0m
+meas tran vpeak max v(vout) from=2.0m to=2.9m
+meas tran ia avg i(vdda) from=1.6m to=2.0m
+meas tran ih avg i(vhost) from=1.6m to=2.0m
+* the adaptive nodes at 1.9 ms, the operating point's starting guess
+meas tran st0 find v(xdut.vrcp0) at=1.9m
+echo "raw_xdut_vrcp0 = $&st0"
+meas tran st1 find v(xdut.vrcp1) at=1.9m
+echo "raw_xdut_vrcp1 = $&st1"
+meas tran st2 find v(xdut.vrcp2) at=1.9m
+echo "raw_xdut_vrcp2 = $&st2"
+meas tran st3 find v(xdut.vrcp3) at=1.9m
+echo "raw_xdut_vrcp3 = $&st3"
+meas tran st4 find v(xdut.vrcp4) at=1.9m
+echo "raw_xdut_vrcp4 = $&st4"
+meas tran st5 find v(xdut.vrcp5) at=1.9m
+echo "raw_xdut_vrcp5 = $&st5"
+meas tran st6 find v(xdut.vrcp6) at=1.9m
+echo "raw_xdut_vrcp6 = $&st6"
+meas tran st7 find v(xdut.vrcp7) at=1.9m
+echo "raw_xdut_vrcp7 = $&st7"
+meas tran st8 find v(xdut.xpr0.vfb) at=1.9m
+echo "raw_xdut_xpr0_vfb = $&st8"
+meas tran st9 find v(xdut.xpr1.vfb) at=1.9m
+echo "raw_xdut_xpr1_vfb = $&st9"
+meas tran st10 find v(xdut.xpr2.vfb) at=1.9m
+echo "raw_xdut_xpr2_vfb = $&st10"
+meas tran st11 find v(xdut.xpr3.vfb) at=1.9m
+echo "raw_xdut_xpr3_vfb = $&st11"
+meas tran st12 find v(xdut.xpr4.vfb) at=1.9m
+echo "raw_xdut_xpr4_vfb = $&st12"
+meas tran st13 find v(xdut.xpr5.vfb) at=1.9m
+echo "raw_xdut_xpr5_vfb = $&st13"
+meas tran st14 find v(xdut.xpr6.vfb) at=1.9m
+echo "raw_xdut_xpr6_vfb = $&st14"
+meas tran st15 find v(xdut.xpr7.vfb) at=1.9m
+echo "raw_xdut_xpr7_vfb = $&st15"
+meas tran st16 find v(vout) at=1.9m
+echo "raw_vout = $&st16"
+meas tran st17 find v(xdut.xro.vfb2) at=1.9m
+echo "raw_xdut_xro_vfb2 = $&st17"
 echo "raw_t_done = $&t_done"
 echo "raw_done = $&vdone_end"
 echo "raw_err = $&verr_end"
-echo "raw_ivddd = $&id"
+echo "raw_vbase = $&vbase"
+echo "raw_vrefbase = $&vrefbase"
+echo "raw_vpeak = $&vpeak"
+echo "raw_currents = $&ia $&ih"
 .endc

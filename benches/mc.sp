@@ -97,6 +97,9 @@ xdut vdda 0 ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
 cout vout 0 1p
 
 .include spice/specring.sp
+* 1 fF from every node (far below any node's own) and abstol 1e-14: without them
+* Newton stalls in the bias block's start-up after en ("timestep too small" on ibias)
+.option cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
 
 .control
 * the same times as the .param lines above

@@ -92,10 +92,11 @@ xcm ca 0 cap_cmim %s
 """
 
 
-def main():
-    rdir = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    lines = joined(open(os.environ["SIGNOFF_NETLIST"]).read())
+def measure(rdir, header, netlist_text):
+    """The readout's vfb2 budget from three operating points in rdir: a dict of
+    voff (settled vout - vfb2, V), g (S), ileak (A, into vfb2), cfb2 (F) and
+    leaks ({device: A}). Exits non-zero if a run fails."""
+    lines = joined(netlist_text)
     cells, names, cfb = probe_copy(lines)
     res = {}
     for tag, dv in (("0", 0.0), ("p", 0.02), ("m", -0.02)):
@@ -137,13 +138,19 @@ def main():
     g = -(sum(res["p"].values()) - sum(res["m"].values())) / 0.04
     if g <= 0:
         sys.exit("ro_vfb2: conductance on vfb2 is not positive (%g S)" % g)
-    voff = ileak / g      # settled vout - vfb2: g*(vout - vfb2) + I_leak = 0 -> vfb2 = vout + I_leak/g
-    print("ileak_fa = %.4g" % (ileak * 1e15))
-    print("g_ps = %.4g" % (g * 1e12))
-    print("cfb2_ff = %.4g" % (cfb2 * 1e15))
-    print("voff_mv = %.4g" % (-voff * 1e3))
-    print("tau_ms = %.4g" % (cfb2 / g * 1e3))
-    for n, v in sorted(res["0"].items()):
+    # settled: g*(vout - vfb2) + I_leak = 0, so vout - vfb2 = -I_leak/g
+    return {"voff": -ileak / g, "g": g, "ileak": ileak, "cfb2": cfb2, "leaks": res["0"]}
+
+
+def main():
+    m = measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                open(os.environ["SIGNOFF_NETLIST"]).read())
+    print("ileak_fa = %.4g" % (m["ileak"] * 1e15))
+    print("g_ps = %.4g" % (m["g"] * 1e12))
+    print("cfb2_ff = %.4g" % (m["cfb2"] * 1e15))
+    print("voff_mv = %.4g" % (m["voff"] * 1e3))
+    print("tau_ms = %.4g" % (m["cfb2"] / m["g"] * 1e3))
+    for n, v in sorted(m["leaks"].items()):
         print("leak_%s_fa = %.4g" % (n, v * 1e15))
 
 

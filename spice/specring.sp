@@ -53,19 +53,19 @@ xcmp vout vref clk_cmp rst_ro rst_pr_b vbn_fa cmp cmpn vdda vss strongarm
 * pin table.
 xcore vdda vss ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
 + clk_cmp code0 code1 code2 code3 code4 code5 code6 code7 cmp specring_core
-* Clock input (stdcells on vddd): the host's clk may have slow edges (the
-* datasheet's clock input: 2-10 ns); the FSM's flops need sharp ones (a 5 ns
-* edge exceeds the library's maximum transition), so an input buffer, then a
-* latch clock gate that passes the clock only while en = 1 and done = 0 (no
-* flop toggles in power-down or once calibrated), then a buffer for the 25
-* clock pins.
-xclkin clk_b clk vddd vss sg13g2_buf_2
-xdonen done_n done vddd vss sg13g2_inv_1
-xcgate cgate en done_n vddd vss sg13g2_and2_1
-xclkg clk_g clk_b cgate vddd vss sg13g2_lgcp_1
-xclkbuf clk_i clk_g vddd vss sg13g2_buf_4
-* wire load on the clock input: about 150 um from the pin at 0.1 fF/um, an estimate
-cwclk clk vss 15f
+* Clock input: two buffers on vddd (subckt clkin, below).
+xclk clk clk_i vddd vss clkin
 xfsm clk_i rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code5
 + code6 code7 done err vddd vss cal_fsm
 .ends specring
+
+.subckt clkin clk clk_i vddd vss
+* Clock input of cal_fsm (stdcells on vddd): the host's clk may have slow edges
+* (the datasheet's clock input: 2-10 ns); the FSM's flops need sharp ones (a
+* 5 ns edge exceeds the library's maximum transition), so an input buffer and a
+* buffer for the 25 clock pins.
+xclkin clk_b clk vddd vss sg13g2_buf_2
+xclkbuf clk_i clk_b vddd vss sg13g2_buf_4
+* wire load on the clock input: about 150 um from the pin at 0.1 fF/um, an estimate
+cwclk clk vss 15f
+.ends clkin

@@ -88,22 +88,38 @@ class Others(unittest.TestCase):
             channel.raw("raw_x = 1 two\n", "raw_x", "log")
 
 
-class Stitch(unittest.TestCase):
-    def test_hand_over(self):
-        first = [(0.0, 0.70, 0.0, 0.6), (1.0e-3, 0.71, 1.2, 0.6), (1.42e-3, 0.72, 1.2, 0.6)]
-        second = [(0.0, 0.72), (0.5e-3, 0.73)]
-        rows = channel.stitch(first, second, 1.42e-3, 1.2)
-        self.assertEqual([r[0] for r in rows], [0.0, 1.0e-3, 1.42e-3, 1.92e-3])
-        self.assertEqual(rows[-1], (1.92e-3, 0.73, 1.2))
+class Replay(unittest.TestCase):
+    def test_levels_and_times(self):
+        pwl = channel.replay_pwl([(1e-3, 1.03e-3, 1.2), (1.06e-3, 1.09e-3, 1e-6)], 1.2)
+        pts = [float(x) for x in pwl[4:-1].split()]
+        pairs = list(zip(pts[0::2], pts[1::2]))
+        self.assertEqual(pairs[0], (0.0, 0.0))
+        # the first decision (1) held from 1 us after clk_cmp rises to 1 us after it falls
+        self.assertIn((1.00101e-3, 1.2), pairs)
+        self.assertIn((1.031e-3, 1.2), pairs)
+        self.assertIn((1.03101e-3, 0.0), pairs)
+        # the second decision (0) stays 0
+        self.assertTrue(all(v == 0.0 for t, v in pairs if t > 1.04e-3))
 
-    def test_cal_time_across_the_hand_over(self):
-        rows = waveform(tau=10e-6, t_end=1.42e-3 - DT)
-        post = [(t, VS) for t in [k * DT for k in range(0, 700)]]
-        whole = channel.stitch(rows, post, 1.42e-3, 1.2)
-        self.assertAlmostEqual(channel.cal_time(whole, VS, VH), expected(tau=10e-6), delta=2 * DT)
-        bad = [(t, VS + (0.01 if 0.2e-3 < t < 0.21e-3 else 0)) for t, _ in post]
-        whole = channel.stitch(rows, bad, 1.42e-3, 1.2)
-        self.assertAlmostEqual(channel.cal_time(whole, VS, VH), 1.42e-3 + 0.21e-3, delta=2 * DT)
+    def test_threshold_is_half_vddd(self):
+        hi = channel.replay_pwl([(1e-3, 1.03e-3, 0.56)], 1.08)
+        lo = channel.replay_pwl([(1e-3, 1.03e-3, 0.52)], 1.08)
+        self.assertIn(" 1.08", hi)
+        self.assertNotIn(" 1.08", lo)
+
+    def test_out_of_order_fails(self):
+        with self.assertRaises(SystemExit):
+            channel.replay_pwl([(1.06e-3, 1.09e-3, 1.2), (1e-3, 1.03e-3, 1.2)], 1.2)
+
+
+class Edits(unittest.TestCase):
+    def test_fsm_replay_replaces_the_stuck_source_once(self):
+        text = "* t\nvcmp cmp 0 0\nx1 a b\n"
+        self.assertEqual(channel.fsm_replay(text, "vcmp cmp 0 pwl(0 0)"), "* t\nvcmp cmp 0 pwl(0 0)\nx1 a b\n")
+        with self.assertRaises(SystemExit):
+            channel.fsm_replay("* t\nx1 a b\n", "vcmp cmp 0 pwl(0 0)")
+        with self.assertRaises(SystemExit):
+            channel.fsm_replay(text + "vcmp cmp 0 0\n", "vcmp cmp 0 pwl(0 0)")
 
 
 class ReadDat(unittest.TestCase):

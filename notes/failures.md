@@ -244,100 +244,33 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
 
 - A buf_4 at the clock pin, the bench's clock with 2 ns edges through 1 kOhm and 15 fF of pin
   wire load: the channel transient stopped with "timestep too small" at a clock edge (trouble
-  with node clk) at 0.55-1.19 ms, at reltol 1e-4 and 1e-3, and with 50 fF. The pin node, fed
-  through 1 kOhm, has a time constant of tens of ps against the 2 ns edge; at an edge where the
-  FSM switches, Newton failed there. With the host's route to the pin in the bench (185 fF, a
-  1.5 mm route) the sequence ran (rst_pr at 18.2, rst_ro at 39.2, done at 41.2 cycles). The same
-  deck with an ideal 2 ns edge at the pin also ran.
-- The 2 ns edges cost time points: 1.45 ms of channel took 453-467 s (7300-8000 points), where
-  0.2 ns edges had taken about 8 minutes for 2.9 ms. 25 stdcell flops toggling alone cost 89 s a
-  millisecond (about 120 points an edge at reltol 1e-4; 2100 at reltol 1e-3 but no faster, the
-  Newton iterations grow). Fix: a latch clock gate (lgcp_1) behind the input buffer passes the
-  clock only while en = 1 and done = 0, so no flop toggles in power-down or after DONE (the
-  product draws less vddd current there too).
-- The pFET StrongARM straight on vout and vref: in the mc deck's SAR trials at typ it flipped
-  with vout 6.1 mV above vref, where its own bench (ideal sources) showed no offset. Its kickback
-  at each evaluation (the tail's step through the pair's 24 um2 of gate) lands on two nodes
-  with unequal loads and source impedances (vout: 1 pF and the readout; vref: 0.6 pF and the
-  replica), so it became a differential error; it would also follow the integrator's vout
-  load. Fix: a static preamplifier between them, on only in SETTLE, SAR and HOLD. The bench
-  now feeds the inputs through the readout's and the replica's impedances and loads.
-- A pFET-input preamplifier at that common mode (vdda - 0.4 V) had no headroom for its tail
-  (the pair's V_SG and the source's saturation in 0.4 V): its outputs sat at 0 and 0.09 V and
-  the decision took 780-950 ns. Fix: nFET input pair (V_GS about 0.3 V) with pFET diode and
-  cross-coupled loads, into a pFET StrongARM at vdda - 0.3 V; offset sigma 1.10 mV over 20
-  samples at typ, decision 272-285 ns, 0.1-0.3 pA drawn from vout and vref, 4.9 nA at fast_hot
-  in power-down (the output and clock inverters' nFETs as stacks of three 0.15/2).
-
-## readout
-
-Figures below are from block decks of branch ro (signoff sim at the three corners unless a
-corner is named; development decks under build/, not kept).
-- First cut's settled baseline (169-626 mV, run S1): eight Mfb2 fingers 0.3/4 with their drains
-  at vdda leaked 50-140 fA into vfb2 at fast_hot through the drain overlap, the complementary
-  reset switch's off overlaps tens of fA (nFET gate at 0: 470 fA at 0.8 V for 0.15 um; pFET
-  gate at vdda: 90 fA), against an oxide element of 0.05-0.3 pS. Fix, below.
-- Follower drain at vout (V_GD = 0): at fast_hot V_GS(Mfb2) is 0.1 V, so V_DS = V_GS leaves it
-  unsaturated and its output conductance would take about 40 % of A2; not built. Drain at a
-  stack vcg = vout + 2 V_GS with an nFET cascode: the stack ran into vdda at typ and slow_cold.
-  A pFET-sensed regulated drain (vref + V_SG(p)): at fast_hot V_SG(p) was 0.25 V against a V_GS
-  of 0.11 V, +110 fA (pFET and nFET thresholds track in offset, not in ratio). Fix: drains on vt
-  = vref + V_GS(Dd), driven by the replica amplifier; at V_GD = -V_GS the gate-channel and
-  drain-overlap currents cancel (a 1/0.6 device at fast_hot: 20 fA at V_GD = 0, 2 fA there).
-- Mfb2 finger shape: 0.5/2 leaked -3 to -19 fA a finger (gate-channel), 2/0.5 +2 to +10 fA
-  (overlap); 1/1 nulls best at slow_cold, where the element is weakest (0.15 pS/um2 against
-  4.3 at fast_hot). 2/1 fingers lowered vout (good for the switch) but left slow_cold at
-  -6 to -7 mV. The Dd finger count sets the balance: 6 gave typ -3.4 mV, 12 fast_hot -2.3 mV
-  with tau 17.9 ms; 10 kept.
-- Reset switch, nFET only, with C_in2 = 5.1 pF: at slow_cold, vfb2 at 0.66 V left a 0.15 um
-  switch at 67 Mohm (body effect): 88-900 % ringing, 28-280 us to 90 % after a code step. A
-  pFET on vfb2 leaks 15-90 fA through its overlap at fast_hot at any usable off level. Fix:
-  vout lowered to vdda - 0.53 V (input fingers 0.15/36) and the switch 0.2 um: 13 % and 16 us
-  at slow_cold. Still missed at ss_cold_hiv (notes/crossings.md).
-- Switch gate at iro when open: only 0.1 V below vfb2 at fast_hot, 109 pS of channel
-  conductance (tau 3 ms). Fix: gate at soff (a long follower from vref) and L = 0.13 um, whose
-  reverse short-channel threshold gives 4.7 pS against 80 pS at L = 0.5 um.
-- Amplifier with the first cut's input fingers (0.15/120 at 4-5 nA): 48-110 us to 90 % in reset,
-  ringing; their 270-750 um2 of gate on iro made the second pole. Fix: six fingers 0.15/36 at
-  27 nA (W/L in proportion to current keeps V_SG), 160 nA, 27 um2 of gate.
-- Replica with a self-cascode under vt: its cascode sat 10 mV from triode and vout - vref was
-  -4 to -6 mV. Fix: no self-cascode in main or replica: -0.7 to +1.4 mV at 16 nA of I_T.
-- A DC operating point of the free-floating vfb2 is not usable for V_off: each cap_cmim's 55
-  mOhm series resistor leaves a few fA of rounding at the node (values came in steps of 7 fA),
-  and at fast_hot an op found a latched state (vout 0.11 V). Fix: benches/ro_vfb2.py holds
-  vfb2 at vout +- dv and reads each device's current through its own ammeter.
-- Open after this cut: V_off spreads with mismatch (sigma 2.7 mV over 10 samples at typ: each
-  finger's null moves about 1 fA per mV of threshold); the replica's I_T spreads 12.6 % (10
-  samples at typ, mostly the load-current match times 150 mV per e-fold of the strongly
-  inverted input); the crossings ss_cold_hiv, ss_hot and ff_hot_lov miss (notes/crossings.md).
-
-## bias, trim_dac and the isum mirror
-
-- NU copies of a master diode at V_DS = V_GS (first cut): 16 nA instead of 10 at fast_hot
-  (the diode sits under 4 U_T there). Fix: vbn_ab from ibias through two NU under NU cascodes,
-  a follower closing the loop onto the gate line: tails 10.01 / 9.98 / 9.76 nA.
-- Follower 0.15/40: the reference cascode 20-37 mV from triode at fast_hot, tails +2 %; two
-  stacked 0.15/100 followers: ibias at 1.13 V at slow_cold, above vdda. One 0.15/100 kept.
-- ibias power-down path, one 0.15/0.5 nFET on en_b: at fast_hot it took 2 nA of ibias at
-  V_GS = 0 in active mode (tails 10 % low). Fix: two series 0.15/0.3.
-- vcasn fed by a copy under a cascode on vcasn could not start (vcasn 0 blocks its own feed);
-  fed by a single uncascoded NU, that NU leaked 5 nA at fast_hot in power-down with vdda
-  across it. Fix: a two-NU stack and a pFET switch in the branch.
-- pFET lines pulled to vdda in power-down over their nFET copies: an nFET stack at V_GS = 0
-  with vdda across leaks 1.7 nA at fast_hot (a single NU 5.1 nA); bias power-down 9.4-12.8 nA.
-  Fix: a pFET switch between each line and its copy (0.06 nA off): 4.4 nA.
-- DAC with steering but uncascoded cells against a diode reference at V_GS: I_LSB 16 % high and
-  code 128 at +21 LSB at fast_hot (cells at V(iro), reference at 0.1 V), DNL 0.80. Fix: every
-  bit under a cascode on vcasn sized with its current, the reference cells cascoded with a
-  follower as for vbn_ab: DNL 0.22-0.48 LSB, code 128 within 4 LSB. 1.2 PU copies gave
-  +0.67 I_T at fast_hot; 1.35 PU gives -0.87 / +0.81 I_T or more at every corner.
-- Mirror, stacked-diode cascode on the nFET pair: +23 % at fast_hot (the diode at 17 mV of V_GS,
-  deep in triode, matched to its copy only within a few mV). A cascoded pair on a local bias
-  with a follower onto the common gate: +5 % from the pFET side (its diode at 0.1 V of V_SG,
-  3.4 U_T); a pFET cascode biased from an uncascoded quarter sink: +4 %; the quarter sink
-  cascoded too: -1.6 to +1.5 % over 12-24 nA and the iro window. 8 nA is still +4 % at
-  fast_hot (the follower's V_GS falls with the current).
-- Mirror power-down 1.03 nA at fast_hot with 1/0.5 enable switches; 0.5/1: 0.74 nA. An .op in
-  power-down (floating nodes) gave 2.8 nA at slow_cold; the bench takes a transient instead.
-- Mismatch, open: DAC DNL -2.7 to +5.6 LSB over 10 samples (the 6 um2 unit cell, 4.5 % of
-  current); mirror gain sigma 2.5 %.
+  with node clk) at 0.55-1.19 ms. With the host's route to the pin in the bench (185 fF) the
+  sequence ran; so did an ideal 2 ns edge at the pin.
+- The 2 ns edges cost time points: 1.45 ms of channel took 453-467 s (7300-8000 points), and the
+  whole channel with the drawn array 18.7 minutes (14700 points: 104 an edge while the FSM is
+  active). A latch clock gate (lgcp_1) after the input buffer, to stop the flops in power-down
+  and after DONE, still left 58 points an edge, and with it the stdcell netlist alone (no
+  analog) stopped with "timestep too small" near the gate (nodes done_n, done, clk_b) at
+  0.78-1.19 ms; without the gate (buf_2 and buf_4 only) it ran. The gate was dropped.
+- The channel with the stdcell FSM in the loop and the second round's blocks stopped with
+  "timestep too small" at 1.053, 1.175 and 1.19 ms at typ (nodes en_b, pd0, ibias), at clock
+  edges where the SAR changes a code bit, with every option tried: itl4 = 100, maxord = 2,
+  gmin = 1e-15, reltol 1e-3, trapezoidal (the last two stopped already at the bias start-up at
+  0.13 ms). cshunt = 5 fF and 10 fF got past those edges at 1.8 times the run time. The analog
+  core alone, driven by ideal code edges of 0.2 ns on the SAR's timing, ran through (27 s for
+  1.45 ms). Fix: the channel benches run cal_fsm's RTL in Icarus through ngspice's d_cosim, its
+  outputs through bridges with 0.2 ns edges and 2 kOhm, so every channel run takes minutes and
+  stops at no code edge; the stdcell netlist runs on transistors in benches/fsm.sp, and each
+  channel run replays its comparator decisions into it (fsm_match: same code, err, done and
+  done time). A hand-over scheme (the FSM on transistors until done, then the analog core from
+  the adaptive nodes' voltages) was built first and checked (within 16 uV of a continuous
+  run), but its first part alone took 13.5 minutes and kept the code-edge failures.
+- The settled baseline as a plain operating point of the core: it landed on railed false
+  solutions of the floating feedback nodes (vout 1.12 V with vfb2 0.28 V in the readout's
+  runs; vout 0.65 mV in the lead's, with .nodeset from the transient and abstol 1e-17). The
+  nodes balance femtoamperes through picosiemens, an ill-posed problem for Newton. Fix: probe
+  sources hold vout - vfb and vout - vfb2 in copies of the two blocks; three operating points
+  find where each probe's current is zero, a fourth gives vout there.
+- The 10 ns clock edges of the review's R17 case into the stdcell buffers (buf_2, buf_4): the
+  stdcell netlist stopped with "timestep too small" inside the buffers (xclkin.net1,
+  xclkbuf.net1), with an ideal 10 ns ramp at the pin and through 1 kOhm alike.
