@@ -15,7 +15,8 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
    nodes lands on false solutions);
 3. benches/fsm.sp: cal_fsm's stdcell netlist on transistors behind its clock
    input, its comparator input replaying the decisions of run 1: the trim code
-   and timing it reaches on transistors, and its vddd current once done.
+   and timing it reaches on transistors, and its vddd current once done (at
+   the 1 nA background only: the logic does not see the background).
 
 Figures printed (name = number):
   peak_mv          vout peak in 2.0-2.9 ms over its mean in 1.9-2.0 ms
@@ -213,7 +214,17 @@ def main():
     fsm_log = os.path.join(rdir, "fsm.log")
     cmp_src = "vcmp cmp 0 " + replay_pwl(decisions, vddd)
     fsm = None
+    ibg = float(os.environ.get("SIGNOFF_IBG", "1e-9"))
+    if abs(ibg - 1e-9) > 1e-12:
+        # The replay shows that the stdcell netlist reaches the RTL's code and
+        # timing on transistors, and gives the vddd current of the active-
+        # current row (1 nA); the logic does not see the background, so the
+        # runs at other backgrounds leave it out (run time, design review R10).
+        print("note: no stdcell FSM run at %g A (it runs at the 1 nA background)" % ibg)
+        cmp_src = None
     try:
+        if cmp_src is None:
+            raise SystemExit("skipped at this background")
         f = run(rdir, deck(rdir, root, header, netlist, "fsm.sp", "fsm.sp", options=" abstol=1e-14",
                            edit=lambda x: fsm_replay(x, cmp_src)), fsm_log)
         fsm = (int(round(raw(f, "code", fsm_log))), int(round(raw(f, "err", fsm_log))),
@@ -222,7 +233,8 @@ def main():
     except SystemExit as e:
         # No stdcell run: fsm_match and i_active_ua (which needs its vddd
         # current) are left out, so their rows fail here; the rest stands.
-        print("note: no stdcell FSM run: %s" % e)
+        if cmp_src is not None:
+            print("note: no stdcell FSM run: %s" % e)
 
     rows = read_dat(os.path.join(rdir, "channel.dat"), 3)
     print("peak_mv = %.4g" % ((vpeak - vbase) * 1e3))
