@@ -10,11 +10,15 @@
 * read at vddd/2. The stdcell netlist of the same RTL runs on transistors in
 * benches/fsm.sp, which channel.py runs on the same comparator decisions.
 
-* Supplies. vdda from {vdd}, vddd from {vddd}; the host sources ibias from its
-* own rail, so the bias current is counted on its own and added.
-vdda vdda 0 {vdd}
-vhost vhost 0 {vdd}
+* Supplies. vdda from {vdd}; the host sources ibias from its own rail, so the
+* bias current is counted on its own and added. Both ramp up over 20 us from 0
+* and the deck starts from zero (uic), the channel in power-down until en: an
+* operating point of the powered-down channel failed at slow_cold (its parked
+* nodes sit on pA leakage paths).
+vdda vdda 0 pwl(0 0 20u {vdd})
+vhost vhost 0 pwl(0 0 20u {vdd})
 iibias vhost ibias {ibias_val}
+.include benches/startup.sp
 
 * Host logic: 32.768 kHz clock with 2 ns edges, en at 0.1 ms, rst_n held high
 * (en low is the power-down and reset of the FSM before 0.1 ms).
@@ -49,7 +53,7 @@ cout vout 0 1p
 * cal_fsm (RTL) and its bridges; the deck gives the model fsm_rtl (d_cosim on
 * $ROOT/build/cal_fsm.vvp: a path of the project's, so not in this shared file)
 .model fsm_in adc_bridge in_low={vddd/2} in_high={vddd/2}
-.model fsm_out dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+.model fsm_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.2n t_fall=0.2n
 ain [clk rst_n en cmp] [dclk drstn den dcmp] fsm_in
 afsm [dclk drstn den dcmp] [drp drr dck dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 ddone derr] fsm_rtl
 aout [drp drr dck dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 ddone derr]

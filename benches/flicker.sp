@@ -17,8 +17,12 @@ specring flicker bench: 100 Hz lamp flicker, release at its crest or trough, glo
 .param fph={90*rel - 360*ff*trpr}
 .param tg1=16m tg2=22m ts1=28m tw=4m
 
-vdda vdda 0 {vdd}
-vhost vhost 0 {vdd}
+* supplies ramp up from 0 over 20 us and the run starts from zero (uic), the
+* core in power-down until en: its powered-down operating point failed at
+* slow_cold
+vdda vdda 0 pwl(0 0 20u {vdd})
+vhost vhost 0 pwl(0 0 20u {vdd})
+.include benches/startup.sp
 iibias vhost ibias 20n
 ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
@@ -72,7 +76,7 @@ cout vout 0 1p
 
 .control
 save v(vdda) v(vout) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vavg)
-tran 2u 32m 0 20u
+tran 2u 32m 0 20u uic
 
 * ripple, one flicker period before the steps
 meas tran vmax max v(vout) from=6m to=16m

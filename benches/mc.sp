@@ -3,8 +3,8 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 * after SYNC+WAKE (18 cycles), rst_ro after SETTLE+SAR+HOLD (39 cycles), as the
 * wake-up sequence of the architecture sets them. DAC at 8'h80 (before trim):
 *   +10 % on each sector in turn, -10 % on each in turn, then all eight +10 %
-*   and all eight -10 %; pulses of tw = 0.6 ms (the readout's step response is
-*   within a few % of its end by then at typ), one every tw2 = 1.4 ms.
+*   and all eight -10 %; pulses of tw = 0.4 ms (the readout's step response is
+*   within 1 % of its peak 0.3 ms after the step at typ), one every tw2 = 0.75 ms.
 * Then the SAR, by alterparam and reset: one short wake-up a bit, the StrongARM
 * deciding at the end of one clk_cmp cycle with the readout still in reset; and
 * a last run at the final code through the readout's release.
@@ -21,14 +21,20 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 .param trpr={ten+18*tcyc}
 .param trro={ten+39*tcyc}
 .param trro_on=1
-.param tp0=2.0m tw=0.6m tw2=1.4m
+.param tp0=2.0m tw=0.4m tw2=0.75m
 .param tn0={tp0+8*tw2}
 .param tg0={tn0+8*tw2}
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=1
 .param tck=0.8m
 
-vdda vdda 0 {vdd}
-vhost vhost 0 {vdd}
+* supplies ramp up from 0 over 20 us and the stimulus run starts from zero
+* (uic), the core in power-down until en: its powered-down operating point
+* failed at slow_cold; the SAR runs start active from an operating point at
+* full supply (ramp0 = 1)
+.param ramp0=0
+vdda vdda 0 pwl(0 {ramp0*vdd} 20u {vdd})
+vhost vhost 0 pwl(0 {ramp0*vdd} 20u {vdd})
+.include benches/startup.sp
 iibias vhost ibias 20n
 * en0 = 1 starts the run active, in reset, from its operating point (SAR trials)
 .param en0=0
@@ -107,8 +113,8 @@ let tcyc = 30.518e-6
 let ten = 0.1e-3
 let trro = ten + 39*tcyc
 let tp0 = 2.0e-3
-let tw = 0.6e-3
-let tw2 = 1.4e-3
+let tw = 0.4e-3
+let tw2 = 0.75e-3
 let tn0 = tp0 + 8*tw2
 let tg0 = tn0 + 8*tw2
 let tend = tg0 + 2*tw2
@@ -119,7 +125,7 @@ let tck = 0.8e-3
 * against 5 us on the nominal sample at typ, in 70 % of the time)
 save v(vout) v(vref) v(xdut.vavg) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vrcp2)
 + v(xdut.vrcp3) v(xdut.vrcp4) v(xdut.vrcp5) v(xdut.vrcp6) v(xdut.vrcp7)
-tran 1u $&tend 0 20u
+tran 1u $&tend 0 20u uic
 
 let tq1 = tp0 - 0.1e-3
 let tq2 = tp0
@@ -222,6 +228,7 @@ setplot const
 alterparam stim = 0
 alterparam trro_on = 0
 alterparam en0 = 1
+alterparam ramp0 = 1
 alterparam trpr = 10e-6
 let tck = 10e-6 + 5*tcyc
 alterparam tck = $&tck

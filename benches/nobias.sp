@@ -13,7 +13,7 @@ specring no-bias bench: the channel with ibias = 0
 
 .control
 save v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1u 1.45m 0 5u
+tran 1u 1.45m 0 5u uic
 meas tran dn find v(done) at=1.42m
 meas tran er find v(err) at=1.42m
 let done = dn gt 0.5
