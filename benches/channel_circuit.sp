@@ -14,11 +14,12 @@
 * bias current is counted on its own and added. Both ramp up over 20 us from 0
 * and the deck starts from zero (uic), the channel in power-down until en: an
 * operating point of the powered-down channel failed at slow_cold (its parked
-* nodes sit on pA leakage paths).
+* nodes sit on pA leakage paths). No forced time points at the bias start-up
+* here (benches/startup.sp): with the logic's events they stopped the run at
+* en (timestep too small on vdda).
 vdda vdda 0 pwl(0 0 20u {vdd})
 vhost vhost 0 pwl(0 0 20u {vdd})
 iibias vhost ibias {ibias_val}
-.include benches/startup.sp
 
 * Host logic: 32.768 kHz clock with 2 ns edges, en at 0.1 ms, rst_n held high
 * (en low is the power-down and reset of the FSM before 0.1 ms).

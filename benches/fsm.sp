@@ -1,7 +1,10 @@
 specring logic bench: cal_fsm's stdcell netlist on transistors with its clock input
 * cal_fsm (spice/cal_fsm.spice, generated from rtl/cal_fsm.sv) behind the clock
-* input (two buffers) on vddd, the host's clock driven
-* through 1 kOhm with the host's route to the pin (185 fF, a 1.5 mm route).
+* input (two buffers) on vddd. The host drives clk through 1 kOhm into the pin's
+* load: the route (185 fF, a 1.5 mm route) or, for slower edges, the load that
+* gives a 10-90 % time of tclk_edge (2.2 RC): an exponential edge as a weak
+* driver makes it. A 10 ns linear ramp from the source stopped the run at an
+* edge (timestep too small on clk); the RC edge of the same 10-90 % time runs.
 * cmp here is stuck at 0 (a stuck comparator: the SAR ends at 8'hFF and err
 * must rise, R8); benches/channel.py replaces that source with a replay of the
 * comparator's decisions from its channel run. Figures: the trim code, err and
@@ -10,9 +13,9 @@ specring logic bench: cal_fsm's stdcell netlist on transistors with its clock in
 .param ibg=1n
 .param tclk_edge=2n
 vddd vddd 0 {vddd}
-vclk clks 0 pulse(0 {vddd} 15.26u {tclk_edge} {tclk_edge} {15.2588u-tclk_edge} 30.518u)
+vclk clks 0 pulse(0 {vddd} 15.26u 2n 2n 15.2568u 30.518u)
 rclk clks clk 1k
-cclk clk 0 185f
+cclk clk 0 {max(185f, tclk_edge/2.2k)}
 ven en 0 pwl(0 0 0.1m 0 0.10001m {vddd})
 vrstn rst_n 0 {vddd}
 vcmp cmp 0 0

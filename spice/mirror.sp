@@ -30,6 +30,16 @@ xc3 vpc vcb x3 vss sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xn3 x3 nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * their sink: a quarter copy of xn1 under a quarter cascode, so it is I_sum/4 at
 * every corner whatever its drain voltage
+* start-up: from power-down, xn3 and the copy held a zero state at slow_cold (copy
+* off while vpc is high, vpc high while nd is low). xsu pulls vpc down while st is
+* high; st is an I_sum/16 copy (xp4) against xstn, a copy of xn1 that sinks up to
+* I_sum/4 once nd is up, so st falls to a few U_T and xsu is off while running
+xp4 st isum sp1 vdda sg13_lv_pmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.7u ps=5.7u
+xstn st nd vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsu vpc st cbx vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* its source on cbx, the cascode-bias stack's top (0.15 V or more, sunk from the
+* input side, so it conducts at start-up): running, V_GS is about -0.15 V. With
+* its source at vss (V_GS = 0) it leaked nA at fast_hot and moved the gain by 2 %
 xp3 nb isum sp2 vdda sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.7u ps=10.7u
 * quarter copy for the cascode bias
 xc1 ny vcb x1 vss sg13_lv_nmos w=16u l=8u ad=5.44p as=5.44p pd=32.7u ps=32.7u
