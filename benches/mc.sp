@@ -5,9 +5,8 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 *   +10 % on each sector in turn, -10 % on each in turn, then all eight +10 %
 *   and all eight -10 %; pulses of tw = 0.4 ms (the readout's step response is
 *   within 1 % of its peak 0.3 ms after the step at typ), one every tw2 = 0.75 ms.
-* Then the SAR, by alterparam and reset: one short wake-up a bit, the StrongARM
-* deciding at the end of one clk_cmp cycle with the readout still in reset; and
-* a last run at the final code through the readout's release.
+* Then a second run from the operating point, active and in reset at 8'h80: the
+* SAR as cal_fsm runs it, and the readout's release at the trimmed code.
 * Figures: global_ratio (all-eight +10 % peak over the smallest single-sector
 * +10 % peak), global_ratio_neg (the same for -10 %), pm_ratio (worst sector's
 * smaller over larger of its +10 % and -10 % peaks), delta_rst0..7 and
@@ -25,7 +24,7 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 .param tn0={tp0+8*tw2}
 .param tg0={tn0+8*tw2}
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=1
-.param tck=0.8m
+.param tck=0.8m nck=1
 
 * supplies ramp up from 0 over 20 us and the stimulus run starts from zero
 * (uic), the core in power-down until en: its powered-down operating point
@@ -42,17 +41,17 @@ ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 * trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
-* One comparator evaluation (a clk_cmp cycle high) at tck, in every run; the
-* first run's falls in WAKE and is not read.
-vck clk_cmp 0 pwl(0 0 {tck} 0 {tck+5n} {vddd} {tck+tcyc} {vddd} {tck+tcyc+5n} 0)
-vc0 code0 0 {c0*vddd}
-vc1 code1 0 {c1*vddd}
-vc2 code2 0 {c2*vddd}
-vc3 code3 0 {c3*vddd}
-vc4 code4 0 {c4*vddd}
-vc5 code5 0 {c5*vddd}
-vc6 code6 0 {c6*vddd}
-vc7 code7 0 {c7*vddd}
+* nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck; the
+* first run's one falls in WAKE and is not read.
+vck clk_cmp 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} {nck})
+vc0 code0 0 pwl(0 {c0*vddd} 1 {c0*vddd})
+vc1 code1 0 pwl(0 {c1*vddd} 1 {c1*vddd})
+vc2 code2 0 pwl(0 {c2*vddd} 1 {c2*vddd})
+vc3 code3 0 pwl(0 {c3*vddd} 1 {c3*vddd})
+vc4 code4 0 pwl(0 {c4*vddd} 1 {c4*vddd})
+vc5 code5 0 pwl(0 {c5*vddd} 1 {c5*vddd})
+vc6 code6 0 pwl(0 {c6*vddd} 1 {c6*vddd})
+vc7 code7 0 pwl(0 {c7*vddd} 1 {c7*vddd})
 
 * Photodiode k: +10 % pulse at tp0+k*tw2, -10 % at tn0+k*tw2, all-eight +10 % at
 * tg0 and -10 % at tg0+tw2; stim = 0 removes every pulse.
@@ -218,69 +217,90 @@ print pm_ratio
 print peak_min_mv
 print baseline_pre_mv
 
-* ---- 2. the SAR: one short run a bit, readout in reset, one evaluation
-* Each trial starts active and in reset from its operating point, releases
-* rst_pr at 10 us and evaluates after SETTLE (4 cycles) and the cycle in which
-* the trial bit is set, as the FSM does. The search state lives in the const
-* plot; each trial's plot is destroyed.
+* ---- 2. the SAR and the release, in one run as cal_fsm times them
+* From the operating point, active and in reset at 8'h80: rst_pr falls at 10 us;
+* after SETTLE (4 cycles) each bit takes a cycle with its trial code and a cycle
+* with clk_cmp high; rst_ro falls after SAR and HOLD (17 cycles). The run stops
+* 1 us before each evaluation cycle ends, reads cmp, and gives each code line a
+* 5 ns edge to its next value at that cycle's end, as cal_fsm does.
 destroy all
-setplot const
 alterparam stim = 0
-alterparam trro_on = 0
 alterparam en0 = 1
 alterparam ramp0 = 1
+alterparam tsu = 1
 alterparam trpr = 10e-6
-let tck = 10e-6 + 5*tcyc
+let ts = 10e-6 + 4*tcyc
+let tck = ts + tcyc
 alterparam tck = $&tck
-let code = 0
-let bit = 128
-let tread = tck + tcyc - 1e-6
-let trun = tck + tcyc + 5e-6
+alterparam nck = 8
+let trro = ts + 17*tcyc
+alterparam trro = $&trro
+alterparam trro_on = 1
+let j = 0
+repeat 7
+  alterparam c$&j = 0
+  let j = j + 1
+end
+alterparam c7 = 1
+reset
+save v(cmp) v(vout) v(vref) v(vdda)
+let k = 0
 repeat 8
-  let trial = code + bit
-  let rest = trial
-  let j = 0
-  repeat 8
-    let bj = rest - 2*floor(rest/2)
-    alterparam c$&j = $&bj
-    let rest = floor(rest/2)
-    let j = j + 1
-  end
-  reset
-  save v(cmp)
-  tran 1u $&trun 0 20u
-  meas tran vc find v(cmp) at=$&tread
-  set vcs = "$&vc"
-  setplot const
-  destroy all
-  let vcv = $vcs
-  if vcv < 0.5
-    let code = trial
+  let tq = tck + (2*k + 1)*tcyc - 1e-6
+  stop when time = $&tq
+  let k = k + 1
+end
+let trun = trro + 0.3e-3
+* steps of at most 2 us: at 20 us Newton stalled on ibias at a clk_cmp edge
+* ("timestep too small", sample 2 at typ)
+tran 1u $&trun 0 2u
+let code = 128
+let bit = 128
+* the logic levels: vddd = vdd in every corner's header, and vdda is at vdd here
+let vsup = v(vdda)[length(v(vdda)) - 1]
+let vh = vsup/2
+let k = 0
+repeat 8
+  let vc = v(cmp)[length(v(cmp)) - 1]
+  let old = code
+  if vc > vh
+    let code = code - bit
   end
   let bit = floor(bit/2)
+  let code = code + bit
+  let te = tck + (2*k + 1)*tcyc
+  let te2 = te + 5e-9
+  let vo = (floor(old/1) - 2*floor(old/2))*vsup
+  let vn = (floor(code/1) - 2*floor(code/2))*vsup
+  alter @vc0[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/2) - 2*floor(old/4))*vsup
+  let vn = (floor(code/2) - 2*floor(code/4))*vsup
+  alter @vc1[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/4) - 2*floor(old/8))*vsup
+  let vn = (floor(code/4) - 2*floor(code/8))*vsup
+  alter @vc2[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/8) - 2*floor(old/16))*vsup
+  let vn = (floor(code/8) - 2*floor(code/16))*vsup
+  alter @vc3[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/16) - 2*floor(old/32))*vsup
+  let vn = (floor(code/16) - 2*floor(code/32))*vsup
+  alter @vc4[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/32) - 2*floor(old/64))*vsup
+  let vn = (floor(code/32) - 2*floor(code/64))*vsup
+  alter @vc5[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/64) - 2*floor(old/128))*vsup
+  let vn = (floor(code/64) - 2*floor(code/128))*vsup
+  alter @vc6[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let vo = (floor(old/128) - 2*floor(old/256))*vsup
+  let vn = (floor(code/128) - 2*floor(code/256))*vsup
+  alter @vc7[pwl] = [ 0 $&vo $&te $&vo $&te2 $&vn ]
+  let k = k + 1
+  resume
 end
 let code_trim = code
 print code_trim
-
-* ---- 3. the final code through the readout's release
-let rest = code
-let j = 0
-repeat 8
-  let bj = rest - 2*floor(rest/2)
-  alterparam c$&j = $&bj
-  let rest = floor(rest/2)
-  let j = j + 1
-end
-* started as the trials, the readout released after SAR and HOLD
-alterparam trro_on = 1
-let trro = 10e-6 + 21*tcyc
-alterparam trro = $&trro
-reset
-save v(vout) v(vref)
-let trun = trro + 0.3e-3
 let tb1 = trro + 0.2e-3
 let tb2 = trro + 0.3e-3
-tran 1u $&trun 0 20u
 meas tran vo_post avg v(vout) from=$&tb1 to=$&tb2
 meas tran vr_post avg v(vref) from=$&tb1 to=$&tb2
 let baseline_post_mv = (vo_post - vr_post)*1e3

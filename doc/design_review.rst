@@ -1,46 +1,349 @@
-specring design review: cases of the second review
-=====================================================
+specring design review table
+============================
 
-The second review of the plan read the plan and the specification side by side;
-nothing was simulated in it. Each case below held for the plan. What the
-project did about it, and how the case is kept as a check, follows each one.
-The first review's findings (R1 to R13) are kept in the review table of the
-README.
+This is the project's table of the plan's design review. It holds every finding of the review's
+two rounds, R1 to R31: the first round read the plan before any circuit existed (R1 to R13); the
+second read the first cut (R14 to R23, R31) and then the plan's revision 2 (R24 to R30). Each
+entry gives the finding in the project's words (the field named by its number), what the project
+built for it (circuit change, bench, test), the rows that judge it by their names in
+signoff/\*.toml, and its status. "Built" means that the circuit, deck, script or row is in the
+repository; whether a row passes is its status, filled by the lead from the final sign-off run.
+What is not built stands in signoff/pending. The specification's rows are those of
+signoff/specring.limits.toml; every other row is the project's own.
 
-Case 1: the calibration_time baseline is taken before vout has settled
-----------------------------------------------------------------------
+First round: the plan
+---------------------
 
-The plan defined the settled baseline of calibration_time as the mean of vout
-from 1.0 to 1.5 ms after done. The readout's feedback node vfb2 floats on
-capacitors and its gates leak; the adaptive element carries that leakage with
-an offset of up to 10 mV and a time constant of at least 0.2 s. Half a
-millisecond after done only a few hundredths of that drift have happened, so
-the plan's "settled" mean still sits where vout was at done, and the row would
-pass with vout up to 10 mV (or a release error multiplied by the readout's
-gain) away from where it ends.
+:R1: *Antibump response.* The plan expected 70-90 mV for a +10 % step on one sector at typ; the
+    antibump gives about 25-40 mV. The source paper's bump equation loses the half in the sech²
+    argument, and its gain formula lacks 1/m and the readout's normalisation by its input
+    current. The plan needed the corrected form, α = 4, a trim centred on the nominal I_sum.
+:Built: antibump at α = 4; the antibump deck sweeps ±150 mV and prints I_outer at 65 mV beside
+    both forms (i65_sech2_na, i65_eq13_na); an offset-binary DAC, (code − 128)·I_LSB. The
+    real-number model with the corrected forms: not built; it stands in signoff/pending.
+:Rows: ab_alpha, single_sector_peak, typ_single_sector_peak
+:Status: TBD
 
-Fix: the channel bench takes the settled baseline from an operating point of
-the analog core at the final trim code, with every adaptive element conducting
-and the photodiodes at the background: that is where vout ends once adaptation
-is over, gate leakage included (benches/channel_op.sp, run by
-benches/channel.py). cal_time_ms is the first time after en at which done = 1
-and vout stays within 5 mV of that operating point until the stimulus; a run in
-which it never does prints a figure past the limit. The project row
-settle_error keeps vout at done within 5 mV of the same operating point.
+:R2: *Capacitor ratios are not gains.* With an amplifier gain of 50-150 a divider of 24 gives 14-20
+    and one of 15 gives 11-14, and the slow_cold peak falls below 60 mV. Gains must be budgeted as
+    measured gains, with the amplifier's gain at least 10·A/κ.
+:Built: a cascoded sink and a self-cascoded pFET input in the receptor's amplifier, its divider
+    drawn for A1_eff ≥ 34 (R30); the readout's for A2_eff ≥ 15. The photoreceptor deck prints
+    a1_eff beside cap_ratio; readout_loop prints a2_eff.
+:Rows: pr_a1_eff, pr_divider_gain, ro_a2_eff
+:Status: TBD
 
-Case 2: the single-sector peak is not tied to the extracted array
------------------------------------------------------------------
+:R3: *Global rejection on nominal devices.* With all eight sectors stepped, the plan's tails moved
+    about 2 % per 75 mV of common mode and vavg trailed the receptors by microseconds, so the
+    all-eight response was a quarter to a third of the single-sector one before any mismatch.
+:Built: cascoded tails, outer legs of three series units, self-cascoded followers; common-mode
+    steps of 100 mV in the antibump deck and the array deck (extracted array); tau_vavg in the
+    fa_ota deck; a lower bound on the receptor's rise. The all-eight step at 20, 50 and 100 µs
+    rise: not built; it stands in signoff/pending.
+:Rows: ab_cm_share, array_cm_share, fa_tau_vavg, pr_rise, global_rejection, global_10nA
+:Status: TBD
 
-The specification sets the 60 mV single-sector limit with the extracted array,
-and says the extracted netlist goes back into the channel bench. The plan's
-channel bench is built from the schematics under spice/ alone, so wiring load
-and coupling on vavg and isum in the drawn array would never reach the binding
-row's figure.
+:R4: *Wake-up with pd parked high.* Only the photocurrent brings a high pd down (hundreds of µs at
+    1 nA, ms at 100 pA), and a vfb error left at the rst_pr fall reaches vout times A1 for
+    seconds. Needed: pd clamped in power-down, vfb within 0.1 mV of final at the rst_pr fall, a
+    16-cycle WAKE, and the mc deck on the FSM's timing.
+:Built: Mpk1-4 park vout at vss and Mcl clamps pd to it; WAKE of 16 cycles in rtl/cal_fsm.sv; mc
+    and flicker release on the sequence's cycles; the photoreceptor deck prints vfb's error at the
+    rst_pr fall at 1 nA and 100 pA. The channel at 100 pA logging vfb at the rst_pr edge, and a run
+    with a longer WAKE: not built; they stand in signoff/pending.
+:Rows: pr_wake_error, calibration_sequence
+:Status: TBD
 
-Fix: the channel bench behind single_sector_peak is to simulate the extracted
-fa_ab_array netlist, with its parasitics and the schematic's port order, in
-place of the schematic array (signoff does this once fa_ab_array has its
-layout key). The array is not drawn yet: until its extracted netlist exists the
-channel runs the schematic array, and signoff/pending carries the drawn array
-and its extraction as not built, so that no figure of the schematic array
-stands for the extracted one.
+:R5: *Last decision, release and done on one edge.* A one-LSB change and the readout's release
+    charge (about 3 mV on C_fb2) landed after done, untrimmed. Needed: HOLD and RELEASE states, a
+    release step of at most 1 mV, and the baseline measured after release.
+:Built: HOLD (1 cycle) and RELEASE (2 cycles) in rtl/cal_fsm.sv; the Icarus test
+    (tb/cal_fsm_tb.sv, run by make test) checks that the code last changes a cycle or more before
+    rst_ro falls and done comes two or more after; mc and channel print baseline_post_mv.
+:Rows: ro_release_step, mc_baseline_post, calibration_sequence, fsm_matches_rtl
+:Status: TBD
+
+:R6: *Headroom at one light level.* The plan sized the window at one background, upward only. At
+    fast_hot a −10 % global step leaves a tail about 75 mV of V_DS (vout −36 mV); at slow_cold a
+    brighter background leaves the amplifier's pFET no room. Both edges need a case.
+:Built: mc prints global_ratio_neg (no row) and runs at 10 nA on nominal devices with its SAR;
+    the channel runs at 100 pA; flicker runs the bottom case (100 pA, fast_hot) and the top case
+    (10 nA, slow_cold); the photoreceptor deck prints its window at 100 pA, 1 nA and 10 nA. The
+    calibrating channel at 10 nA: not built; it stands in signoff/pending.
+:Rows: single_sector_peak_100pA, peak_10nA, polarity_10nA, global_10nA, trim_10nA,
+    flicker_window_lo_100pA, flicker_window_hi_10nA
+:Status: TBD
+
+:R7: *100 Hz flicker.* Lamp flicker, which the source paper's discussion names, passes at full
+    gain: ±60-90 mV at vrcp takes the signal's headroom, and a release at a random phase freezes
+    an offset. Budget: ≤ 5 mV p-p at vout after done, no clipping, ≤ 2 LSB over release phases.
+:Built: benches/flicker.sp: 10 % flicker on every sector, release at the crest or trough, ripple
+    over one period, on the analog core with the DAC at 8'h80. The code spread over release
+    phases, and the model's flicker record: not built; they stand in signoff/pending.
+:Rows: flicker_ripple, flicker_window_lo, flicker_window_hi
+:Status: TBD
+
+:R8: *A saturated trim still reports done.* With ibias missing, a stuck comparator or a scene out
+    of range the SAR ends at a rail and done rises with vout taken as valid. err must rise at
+    8'h00 or 8'hFF, and the datasheet must state the trim range.
+:Built: err in rtl/cal_fsm.sv; the Icarus test with cmp stuck at 0 and at 1; benches/fsm.sp with
+    cmp stuck at 0 on transistors; benches/nobias.sp, the channel with ibias = 0. The datasheet:
+    not built; it stands in signoff/pending.
+:Rows: fsm_stuck_err, nobias_err, calibration_no_err
+:Status: TBD
+
+:R9: *Statistics of the polarity budget.* The worst of eight sectors in each of 50 samples is
+    about 3.7 σ, not the plan's 2.3 σ; the follower's systematic offset and the kT/C step at
+    release (2.2 mV σ at 20 fF) were left out. Budget: σ_δ ≤ 4 mV with kT/C, systematic ≤ 1 mV.
+:Built: self-cascoded followers; C_fb of 183 fF, whose 0.8 mV of kT/C is added by hand (transients
+    carry no noise); fa_ota prints the systematic offset at three input levels; mc prints
+    delta0..7; pair offsets of follower and antibump over mismatch.
+:Rows: fa_sys_offset, fa_sys_offset_low, fa_sys_offset_high, fa_offset_sigma, ab_offset_sigma,
+    ab_centre, mc_delta_sigma, polarity_symmetry
+:Status: TBD
+
+:R10: *Run time.* No budget: a transistor FSM over milliseconds at three corners plus 50 samples
+    could pass two hours on a two-core CI. Budget: 180 CPU-minutes in all, 20 minutes a run,
+    2 CPU-minutes an mc sample.
+:Built: scripts/run_times.py prints each bench's times against these after the sign-off
+    (tests/test_run_times.py); channel.py prints run_min; the channel benches run cal_fsm's RTL
+    through d_cosim and its stdcell netlist apart in benches/fsm.sp; mc folds in the trim.
+:Rows: channel_run_time
+:Status: TBD
+
+:R11: *Gate leakage on floating nodes.* vfb and vfb2 float while thin-oxide gates on them leak;
+    at fast_hot tens of fA through the adaptive element move vout − vfb by 0.1-0.5 V and shorten
+    adaptation. The first bound (10 mV, τ ≥ 0.2 s) needs about 3 fA; revision 2 replaced it with
+    budgets per node (R15, R29).
+:Built: as R15; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms.
+:Rows: pr_leak_offset, pr_leak_offset_sigma, pr_tau_adapt, ro_voff, ro_tau_adapt, settle_error
+:Status: TBD
+
+:R12: *Comparator offset.* The SAR settles where the readout's input is I_T·e^(κv/U_T), v the
+    comparator's offset: 5 mV moves the readout's gain by −13 to +15 %. Budget: σ ≤ 2 mV, and
+    the gain spread counted in the peak margin.
+:Built: spice/strongarm.sp: an nFET preamplifier in weak inversion into a pFET StrongARM latch;
+    the strongarm deck finds the offset by bisection behind the readout's and replica's source
+    impedances; mc prints code_trim and baseline_post_mv for every sample.
+:Rows: sa_offset_sigma, sa_decision_time, mc_baseline_post, single_sector_peak
+:Status: TBD
+
+:R13: *Reset-mode ringing.* In reset (DC log) mode the receptor's output carries C_in, a second
+    slow pole; a plain stage gives a Q near 2, ringing through WAKE. The plan asked ≤ 20 %
+    overshoot at 1 nA and 100 pA in both modes; R26 replaced the reset-mode part.
+:Built: 0.6 pF of C_in to pd (C_inp), a zero that damps the reset-mode loop; reset-mode loop gain
+    (R20); the vfb error at the rst_pr fall (R26). The reset-mode overshoot rows went with R26.
+:Rows: pr_overshoot, pr_overshoot_100pA, pr_loop_pm_reset, pr_loop_gm_reset,
+    pr_loop_pm_reset_100pA, pr_loop_gm_reset_100pA, pr_wake_error
+:Status: TBD
+
+Second round: the first cut
+---------------------------
+
+:R14: *The sector's DC level.* In reset a sector sits at vdda − V_SG(Mpi) + V_GS(Mfb); the first
+    cut's Mpi (0.15/80 at 5 nA) was strongly inverted, so the load mirror's 11 % or so of
+    mismatch moved the level by 10-20 mV: σ_δ of 14-18 mV against 4 mV, 46 of 50 samples failing
+    polarity_symmetry. The rest offsets are DC mismatch, not leakage.
+:Built: the level as a chain of two pFET and two nFET drops in weak inversion (Pin, Nf, Mpi, Mfb),
+    each moving n·U_T per e-fold of its current; Mfb of 4 µm²; a load mirror of equal units.
+    benches/pr_groups.py puts mismatch on one device group at a time (three seeds, no row);
+    pr_leak prints the reset level; mc prints delta_rst0..7.
+:Rows: pr_dc_spread, mc_delta_sigma, global_rejection, polarity_symmetry
+:Status: TBD
+
+:R15: *Leakage against the adaptive element.* A node settles at V_off = I_leak·τ/C_fb, so τ ≥ 0.2 s
+    on 61 fF allows 3 fA at fast_hot, where Mfb leaked 90 fA; the readout's baseline settled
+    169-626 mV from vout at done. Each floating node needs a budget of V_off, τ and leakage:
+    readout V_off ≤ 2 mV, receptor ≤ 5 mV with σ ≤ 1 mV, τ ≥ 20 ms.
+:Built: receptor: Mpy holds Mfb's drain where its gate currents nearly cancel, Man pulls back the
+    pFET reset switch's overlap current; readout: C_fb2 of 0.3 pF, an nFET switch held at soff,
+    the followers' drains at vt. Leak balances (benches/pr_leak.sp, benches/ro_vfb2.py) stand in
+    for transients and operating points, which gave wrong answers on these nodes (design failures).
+:Rows: pr_leak_offset, pr_leak_offset_sigma, ro_voff, settle_error, calibration_time
+:Status: TBD
+
+:R16: *Trim range at fast_hot.* The nFET bias lines gave 16 nA for 10 and the isum mirror a gain
+    of 1.19, so I_sum was 1.6·I_T and the SAR ended at code 0 with err = 1. Needed: I_T, I_LSB and
+    the tails from one line (I_sum/I_T within ±15 %), mirror gain error ≤ 3 %.
+:Built: spice/bias.sp makes vbn_ab from ibias itself, and the tails, the readout's replica sink
+    and the DAC's lines hang on it or its copies; the mirror's nFET pair under equal cascodes,
+    with a start-up from power-down; ro_isum reads I_sum over the readout's own I_T.
+:Rows: bias_tail_current, ro_isum_ratio, mirror_gain_err_max, mirror_gain_err_min,
+    mirror_startup, calibration_no_err, trim_10nA
+:Status: TBD
+
+:R17: *Clock edges.* With 5 ns edges the first cut's stdcell flops raced (done at 0.55 ms); it ran
+    only with 0.2 ns edges, beyond the library's maximum transition. clk must be buffered in the
+    IP and driven with ≥ 2 ns edges through 1 kΩ; the review asked for a channel run at typ with
+    10 ns edges that keeps the sequence's 41 cycles.
+:Built: the clock input, subckt clkin in spice/specring.sp (buf_2, then buf_4). The review's case
+    is not a channel run here: the channel benches run cal_fsm's RTL through ngspice's d_cosim,
+    whose bridges drive the core with 0.2 ns edges, so no stdcell clock input sees the host's
+    clock there. The 10 ns case runs in benches/fsm.sp, the stdcell netlist and clock input on
+    transistors, the host's 1 kΩ driver into a load that gives a 10-90 % time of 10 ns; each 1 nA
+    channel run replays its comparator decisions into that deck at 2 ns edges through 1 kΩ.
+:Rows: clock_slow_edges, fsm_matches_rtl
+:Status: TBD
+
+:R18: *Power-down gate current.* At fast_hot 21 µm² of park and clamp gates on en_b, at about
+    4.4 nA/µm², drew 154 of the first cut's 190 nA against 50 nA. At most 5 µm² of gate may sit
+    at full oxide voltage in power-down.
+:Built: no pull-downs in the bias block (each line's diode pulls it down); parks as stacks of
+    minimum devices; enables that cut a branch's supply. Each block's deck prints its share at
+    fast_hot: vdda current plus what its gates draw from the enable lines.
+:Rows: powerdown_current, powerdown_budget, pr_powerdown_share, ro_powerdown, mirror_powerdown,
+    dac_powerdown, bias_powerdown, sa_powerdown, array_powerdown
+:Status: TBD
+
+:R19: *DAC monotonicity.* At fast_hot the foot switches, off at V_GS = 0, leaked as much as the low
+    bits carry (DNL 5.2 LSB). Each bit must be steered between iro and a rail instead.
+:Built: spice/trim_dac.sp: every sink always on, steered to iro or vdda, each bit under its own
+    cascode; the trim_dac deck builds all 256 codes from static bit currents.
+:Rows: dac_dnl_max, dac_dnl_min
+:Status: TBD
+
+:R20: *Stability from a loop gain.* Step overshoot read through an assumed second-order loop hides
+    a third pole or a low gain margin. Each loop needs an .ac loop gain by Tian's method at each
+    mode's operating point and every corner: phase margin ≥ 45°, gain margin ≥ 10 dB.
+:Built: benches/loopgain.py (double injection in a bench-only copy of the cell), with fixtures for
+    the photoreceptor (both modes, 1 nA and 100 pA), the readout (both modes) and the follower
+    (three input levels); tests/test_loopgain.py checks it on a three-pole loop of known answer.
+:Rows: pr_loop_pm_reset, pr_loop_gm_reset, pr_loop_pm_normal, pr_loop_gm_normal,
+    pr_loop_pm_reset_100pA, pr_loop_gm_reset_100pA, pr_loop_pm_normal_100pA,
+    pr_loop_gm_normal_100pA, ro_loop_pm_reset, ro_loop_gm_reset, ro_loop_pm_normal,
+    ro_loop_gm_normal, fa_loop_pm_mid, fa_loop_gm_mid, fa_loop_pm_low, fa_loop_gm_low,
+    fa_loop_pm_high, fa_loop_gm_high, ro_phase_margin, ro_overshoot, pr_overshoot
+:Status: TBD
+
+:R21: *StrongARM offset.* 3.0 mV of σ against 2 mV moves the trimmed transimpedance by up to
+    ±30 % at 3 σ. Needed: a larger pair or a preamplifier, still with no static current.
+:Built: as R12; the preamplifier is biased only while rst_ro = 1 and rst_pr = 0 (SETTLE, SAR,
+    HOLD); no SR latch, as cal_fsm samples cmp at the edge that ends the evaluation.
+:Rows: sa_offset_sigma, sa_powerdown, sa_decision_time, mc_baseline_post
+:Status: TBD
+
+:R22: *Tests of the measurement code.* The channel driver's cal_time and settle_err code and the
+    run-time table had no tests; a swapped edge or a unit slip would pass unseen. Needed: known
+    answers, unequal values in both orders where a worst is picked, bad input that must fail.
+:Built: tests/test_channel.py (settling window, bit order, log parsing, the stdcell replay),
+    tests/test_run_times.py, tests/test_loopgain.py; make tests runs them, and make test needs it.
+:Rows: none; a failing test stops make test.
+:Status: TBD
+
+:R23: *Reasons in the pending list.* The list named leakage as the cause of the mismatch rows;
+    R14 shows it is the sector's DC level. The reasons must follow the one-device-at-a-time run.
+:Built: that run (benches/pr_groups.py). signoff/pending is being rewritten by the lead at this
+    landing; the reasons for global_rejection, polarity_symmetry and mc_delta_sigma are part of it.
+:Rows: none (a document).
+:Status: TBD
+
+:R31: *Junction areas and wire loads.* Only 24 devices of the ten block files stated ad, as, pd and
+    ps (none in antibump, fa_ota, fa_ab_array or mirror), and no net carried a wire load, so
+    drains, the vavg and isum spines and the floating nodes simulated lighter than any layout.
+    The premise proved partly wrong: the kit's sg13_lv model cards compute as, ad, ps and pd from
+    w and ng when as is given as zero, so no junction was simulated at zero area.
+:Built: the project still states ad, as, pd and ps from the drawn size on every MOS device in
+    spice/. Each block that stays schematic carries estimated wire loads beside its nets, with
+    their reasons; the array's cells carry none, as its extraction gives its wiring. Extracted
+    against schematic figures of the array stand as a recorded hand run in the design failures
+    note (vavg's wiring, tau_vavg); no row compares the two.
+:Rows: array_cm_share (on the extracted array)
+:Status: TBD
+
+Second round: the plan's revision 2
+-----------------------------------
+
+:R24: *The power-down table.* At 4.4-7.3 nA/µm², R18's 5 µm² allowance alone takes 22-37 nA, and
+    the first cut's other 36 nA had no owner. Needed: a table of vdda terms at fast_hot summing to
+    ≤ 40 nA, gates with over 0.5 V across them at the measured density, ibias printed apart. The
+    review's claim that Mpi sees full oxide voltage in power-down did not hold for the first cut,
+    whose enable floats Mpi's source.
+:Built: the table as rows: each block's share (eight receptors at 0.75 nA, readout 4, mirror 1,
+    DAC 2, bias 5, comparator 5, array 15: 38 nA of limits) and the whole within 40 nA;
+    benches/pd.sp prints vdda, vddd and ibias apart; Mpe cuts Mpi's source and Mpn Nf's drain. A
+    bench figure of the kit's gate-current density: not built; it stands in signoff/pending.
+:Rows: powerdown_budget, powerdown_current, pr_powerdown_share, ro_powerdown, mirror_powerdown,
+    dac_powerdown, bias_powerdown, sa_powerdown, array_powerdown
+:Status: TBD
+
+:R25: *Trim range over mismatch.* The readout-to-replica offset (a quarter-size replica doubles its
+    σ) and the comparator's give σ_v of about 6.3 mV; the worst of 50 then needs 1.48·I_T, past
+    the DAC's +0.496·I_T, and err rises. Needed: σ_v ≤ 4.4 mV with a full-area replica, or ±75 %.
+:Built: both: a replica follower of five fingers equal to the readout's four, at 5/4 of its
+    currents, and a DAC reaching about ±0.8·I_T; trim_dac prints its reach in units of I_T; mc
+    prints code_trim for every sample. A row on the trimmed code over the 50 samples: not built;
+    it stands in signoff/pending (mc_baseline_post judges every sample after release).
+:Rows: dac_range_lo, dac_range_hi, sa_offset_sigma, mc_baseline_post, calibration_no_err,
+    trim_10nA
+:Status: TBD
+
+:R26: *Wake rule in reset mode.* In reset the damping grows with √I_ph, so ≤ 20 % overshoot at
+    100 pA forces ζ ≥ 1.44 at 1 nA and a wake of 390-480 µs. The rule becomes the vfb error at the
+    rst_pr fall: ≤ 0.1 mV at 1 nA at every corner, stated at 100 pA, ζ near 0.7 at 1 nA, WAKE up
+    to 32 cycles if needed.
+:Built: the photoreceptor deck prints vfb's error at the rst_pr fall (18 cycles after en) at 1 nA,
+    and at 100 pA with its wake time; C_inp damps the loop; WAKE stays at 16 cycles.
+:Rows: pr_wake_error, pr_loop_pm_reset, pr_loop_pm_reset_100pA, calibration_sequence
+:Status: TBD
+
+:R27: *A broken centroid shows in no simulation.* The kit's mismatch has no position term and the
+    extraction gives capacitance only, so the layout fault moves no simulated figure. A command
+    bench must read the drawn array and print each cell's centroid distance and its offset under a
+    stated linear gradient, as a row.
+:Built: layout/fa_ab_array.py (make layout) draws sixteen halves point-symmetric about the
+    centre; benches/centroid.py reads the GDS, checks its gate area against the simulated netlist,
+    and prints each cell's distance and offset under an assumed 1 mV/mm gradient; the fault
+    centroid_one_side puts one cell's halves on one side.
+:Rows: centroid_offset (signoff/fa_ab_array.toml), with the fault centroid_one_side
+:Status: TBD
+
+:R28: *Flicker frozen at release, then a global step.* A release at the crest freezes about 4 mV
+    on every vfb, ±120-130 mV on every vrcp for several τ_adapt; a −10 % global step then takes
+    120 mV from the bottom headroom and starves a tail (I_sum −20 %, vout −170 mV). Both headroom
+    cases must carry it; the bench releases at crest and trough, then steps all sectors ±10 %.
+:Built: benches/flicker.sp: release at crest or trough (rel = ±1), +10 % and −10 % on all eight
+    within τ_adapt, a one-sector step as reference; prints the global ratio and the lowest and
+    highest vrcp against the array's input window.
+:Rows: flicker_global_ratio, flicker_window_lo, flicker_window_hi, flicker_window_lo_100pA,
+    flicker_window_hi_10nA, flicker_ripple
+:Status: TBD
+
+:R29: *Adaptation time against the peak.* With τ of 10 ms a stage, a step rising in 0.5 ms keeps
+    about 86 % of its peak. Each stage needs τ ≥ 20 ms (about 93 %), the loss in the peak margin.
+:Built: C_fb of 183 fF and C_fb2 of 0.3 pF, sized with their adaptive elements for τ ≥ 20 ms at
+    fast_hot; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms. The datasheet's τ at
+    each corner: not built; it stands in signoff/pending.
+:Rows: pr_tau_adapt, ro_tau_adapt, single_sector_peak
+:Status: TBD
+
+:R30: *σ_δ for both signs.* The budget left out kT/C and the V_off spread, and its 28 mV held only
+    for positive δ: at A1 = 28, slow_cold, the polarity ratio reaches 0.4 at −18 mV, a 7 %
+    margin. Rule: 3.7·σ_δ plus the systematic offset within 0.8 of the worse sign's δ.
+:Built: A1_eff of 34 or more; pr_dc_spread's limit follows the rule at A1 = 34 with the array's,
+    kT/C and V_off terms taken off; the bump's systematic centre within 0.5 mV; mc prints pm_ratio
+    and delta0..7. The antibump deck's δ sweep for both signs: not built; it stands in
+    signoff/pending.
+:Rows: pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
+    fa_offset_sigma, polarity_symmetry, polarity_10nA
+:Status: TBD
+
+Cases 1 and 2
+-------------
+
+Two cases from a reading of the plan beside the specification, which other project files cite
+as case 1 and case 2 of the second review; they stand apart from R1 to R31.
+
+:Case 1: The plan took the settled baseline as vout's mean 1.0-1.5 ms after done, while vfb2 still
+    drifts over τ_adapt, so that mean sits where vout was at done.
+:Built: channel.py takes the settled baseline as vfb2 at 1.9 ms plus ro_vfb2's V_off;
+    cal_time_ms counts from the first time done = 1 and vout stays within 5 mV of it.
+:Rows: calibration_time, settle_error
+:Status: TBD
+
+:Case 2: The specification sets the single-sector peak on the extracted array; the plan's channel
+    ran schematics only.
+:Built: layout/fa_ab_array.py draws the array; its layout key in signoff/specring.toml makes
+    signoff simulate its extraction (capacitance only) wherever the cell is used; DRC, LVS and
+    extraction in signoff/fa_ab_array.toml.
+:Rows: single_sector_peak, array_cm_share
+:Status: TBD
