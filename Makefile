@@ -1,12 +1,13 @@
-# specring: make typ | corners | mc | layout | logic-tb | cal_fsm | tests | test
+# specring: make typ | corners | mc | blocks | layout | logic-tb | cal_fsm | tests | test
 # The benches run through signoff (signoff sim prints every figure a bench
 # prints; signoff run is the sign-off). The model, the logic flow and the
-# datasheet are later work: signoff/pending lists them.
+# datasheet are not built yet: signoff/pending lists them.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/specring.toml
 JOBS    ?= $(shell nproc)
-BLOCKS  := photoreceptor readout_loop fa_ota antibump strongarm trim_dac bias
+BLOCKS  := photoreceptor pr_leak pr_loop pr_groups readout_loop ro_vfb2 ro_isum ro_loop \
+           mirror trim_dac bias fa_ota fa_ota_loop antibump strongarm pd_array fsm
 SIM      = signoff sim $(CONFIG)
 
 .PHONY: typ corners mc blocks logic-tb cal_fsm tests test pending clean layout fsm-model
@@ -15,9 +16,9 @@ SIM      = signoff sim $(CONFIG)
 typ: fsm-model
 	$(SIM) channel --corner typ -j $(JOBS)
 
-# Every corner: the channel, power-down and each block deck.
+# Every corner: the channel, power-down, flicker and each block deck.
 corners: fsm-model
-	$(SIM) channel pd $(BLOCKS) --corner typ,slow_cold,fast_hot -j $(JOBS)
+	$(SIM) channel pd flicker $(BLOCKS) --corner typ,slow_cold,fast_hot -j $(JOBS)
 
 # Fixed-seed mismatch, 50 samples at the typical corner (offsets before and
 # after trim, global rejection, polarity symmetry).

@@ -104,3 +104,18 @@ tail current 9.76-10.01 nA. Misses (bold), not mended in this cut:
 - ff_hot_lov, tau 11.7 ms: at 1.08 V vfb2 sits at 0.53 V, the switch's body effect is smaller and
   its off conductance (gate at soff) doubles g to 24 pS.
 The pd shares are within their budgets (4, 1, 2, 5 nA) at every crossing.
+
+### mirror after its start-up change (lead, 2026-12-22)
+
+Run: `signoff sim signoff/crossings.toml mirror --corner ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0 -j 2`
+on the mirror with its start-up device (notes/failures.md, mirror start-up), nominal devices.
+Every mirror row passes at every crossing.
+
+| corner | gain % (min..max) | start-up gain 50 / 150 us after en_b, % | pd share nA |
+|---|---|---|---|
+| ss_cold_hiv | -0.72..-0.19 | -8.9 / -0.37 | 0.001 |
+| ff_hot_lov | -1.14..0.67 | -0.26 / -0.25 | 0.65 |
+| ss_hot | -1.78..-0.19 | 0.30 / -0.50 | 0.40 |
+| ff_cold | -0.96..-0.24 | -0.50 / -0.54 | 0.009 |
+| ss_capfast | -1.33..-0.47 | -53.1 / -0.70 | 0.0005 |
+| ff_capslow | -0.44..1.70 | 0.46 / 0.54 | 0.75 |

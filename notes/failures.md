@@ -131,6 +131,22 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   change was kept: the diode-side pFET switch gated by en_b (the mirror's power-down current at
   fast_hot from 4 nA to 0.64 nA).
 
+- Mirror start-up (issue 6, lead, found in CI's run of 2026-12-22 once the channel started from
+  zero supplies): at slow_cold the channel trimmed to 8'hFF with err = 1 and vout stayed near
+  0 V in reset until the SAR: I(iro) from the mirror was -30 pA. The pFET cascode's bias
+  (diodes xpd1, xpd2) was sunk by xn3, a copy of the output side's nd; with nd low the
+  cascode's gate sat at vdda, the copy was off and nd stayed low: a zero state that leakage
+  breaks at typ and fast_hot but not at slow_cold. A start-up run from power-down on the mirror
+  bench showed it: -99.9 % of gain 150 us after en_b falls. Attempts: (1) xn3 on the tails' line
+  (a fixed I_T/4): starts, but the fast_hot gain error rose from 1.5 % to 4.3 % (the copy's V_SD
+  must follow the diode's at fast_hot, where the diode's V_SG is 0.1 V); (2) xn3 fed from an
+  I_sum/4 input-side copy into a diode: 3.1 %; (3) xn3 kept, a start-up nFET on vpc gated by a
+  node that is high only while nd is low: 3.7 % with its source at vss (an lv nFET at V_GS = 0
+  leaks nA at fast_hot), 3.0 % with two in series. Fix: the start-up nFET's source on cbx, the
+  cascode-bias stack's top (sunk from the input side, so it conducts at start-up; running, its
+  V_GS is about -0.15 V): gain error -1.3 to +1.7 % over the corners, start-up within 150 us at
+  slow_cold (row mirror_startup).
+
 ### Layout (fa_ab_array, layout/fa_ab_array.py)
 
 - The script took a multi-finger PCell's w as its finger width: the middle devices (w 1.2 um,
@@ -274,3 +290,15 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
 - The 10 ns clock edges of the review's R17 case into the stdcell buffers (buf_2, buf_4): the
   stdcell netlist stopped with "timestep too small" inside the buffers (xclkin.net1,
   xclkbuf.net1), with an ideal 10 ns ramp at the pin and through 1 kOhm alike.
+  Fix: the host's driver as it is, 1 kOhm into a load that gives the edge's 10-90 % time
+  (4.5 pF for 10 ns): an exponential edge; the 41-cycle sequence holds (clock_slow_edges).
+- Forced time points through the bias start-up (benches/startup.sp, a 1 us pulse train from
+  en), added for the mc and flicker decks, stopped the d_cosim channel at en at typ ("timestep
+  too small" on vdda at 0.105 ms; CI's run of 2026-12-22). The channel runs without them.
+- mc run time: 5.8 minutes for one sample at typ, over the plan's 2 CPU-minutes. The SAR as
+  eight separate runs from an operating point (one trial bit each) took 75 % of it: 1850 time
+  points a trial, 700 of them the forced start-up points, which these runs (started active) did
+  not need, and 400 at the comparator's evaluation. Fix: the SAR in one run, stopped 1 us before
+  each evaluation cycle ends to read cmp and give the code lines their next values at that
+  cycle's end, the readout's release at the trimmed code in the same run: 1.4 minutes a sample.
+  With 20 us steps that run stopped on ibias at a clk_cmp edge (sample 2); steps of 2 us.
