@@ -41,9 +41,15 @@ ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 * trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
-* nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck; the
-* first run's one falls in WAKE and is not read.
-vck clk_cmp 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} {nck})
+* nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck, through
+* 2 kOhm as a flop's output drives it; the first run's one falls in WAKE and is
+* not read. Bench-only time points 2 us to 0.5 us before each rising edge: with
+* longer steps up to the edge, Newton stalled on ibias there in 6 of 50 samples
+* ("timestep too small"), with them it runs
+vck clk_s 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} {nck})
+rck clk_s clk_cmp 2k
+vpts npts 0 pulse(0 1 {tck-2u} 0.5u 0.5u 0.5u {2*tcyc} {nck})
+rpts npts 0 1meg
 vc0 code0 0 pwl(0 {c0*vddd} 1 {c0*vddd})
 vc1 code1 0 pwl(0 {c1*vddd} 1 {c1*vddd})
 vc2 code2 0 pwl(0 {c2*vddd} 1 {c2*vddd})
@@ -251,8 +257,7 @@ repeat 8
   let k = k + 1
 end
 let trun = trro + 0.3e-3
-* steps of at most 2 us: at 20 us Newton stalled on ibias at a clk_cmp edge
-* ("timestep too small", sample 2 at typ)
+* steps of at most 2 us (at 20 us Newton stalled at a clk_cmp edge in sample 2)
 tran 1u $&trun 0 2u
 let code = 128
 let bit = 128
