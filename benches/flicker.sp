@@ -19,11 +19,11 @@ specring flicker bench: 100 Hz lamp flicker, release at its crest or trough, glo
 
 * supplies ramp up from 0 over 20 us and the run starts from zero (uic), the
 * core in power-down until en: its powered-down operating point failed at
-* slow_cold
+* slow_cold. The host's 20 nA source drops out near its rail (as in the mc deck)
 vdda vdda 0 pwl(0 0 20u {vdd})
 vhost vhost 0 pwl(0 0 20u {vdd})
 .include benches/startup.sp
-iibias vhost ibias 20n
+bibias vhost ibias i = 20n*(1 - exp(-max(v(vhost) - v(ibias), 0)/0.05))
 ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} 0)

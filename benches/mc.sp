@@ -28,18 +28,20 @@ specring mc bench: the analog core on the FSM's timing, one mismatch sample a ru
 
 * supplies ramp up from 0 over 20 us and the stimulus run starts from zero
 * (uic), the core in power-down until en: its powered-down operating point
-* failed at slow_cold; the SAR runs start active from an operating point at
-* full supply (ramp0 = 1)
+* failed at slow_cold; the SAR run starts active from an operating point at
+* full supply (ramp0 = 1). The host's 20 nA source drops out within about 0.1 V
+* of its rail, as a transistor source does; an ideal one, which forces 20 nA at
+* any voltage, stopped samples in the ramp at 7 us ("timestep too small" on ibias)
 .param ramp0=0
 vdda vdda 0 pwl(0 {ramp0*vdd} 20u {vdd})
 vhost vhost 0 pwl(0 {ramp0*vdd} 20u {vdd})
 .include benches/startup.sp
-iibias vhost ibias 20n
-* en0 = 1 starts the run active, in reset, from its operating point (SAR trials)
+bibias vhost ibias i = 20n*(1 - exp(-max(v(vhost) - v(ibias), 0)/0.05))
+* en0 = 1 starts the run active, in reset, from its operating point (the SAR run)
 .param en0=0
 ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {vddd})
 vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
-* trro_on = 0 keeps the readout in reset for the whole run (SAR trials).
+* trro_on = 1: the readout is released at trro (0 would keep it in reset).
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
 * nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck, through
 * 2 kOhm as a flop's output drives it; the first run's one falls in WAKE and is
