@@ -17,6 +17,8 @@ import re
 import subprocess
 import sys
 
+from loopgain import joined_lines as joined
+
 GROUPS = {
     "mfb": ["xmfb"],
     "ydrain": ["xmys", "xmpy"],
@@ -28,16 +30,6 @@ GROUPS = {
     "park": ["xmpk1", "xmpk2", "xmpk3", "xmpk4", "xmcl"],
 }
 N = 8
-
-
-def joined(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
 
 
 def subckt(lines, name):

@@ -23,17 +23,9 @@ import re
 import subprocess
 import sys
 
+from loopgain import joined_lines as joined
+
 NODE = "vfb2"
-
-
-def joined(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
 
 
 def probe_copy(lines):
