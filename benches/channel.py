@@ -8,7 +8,7 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
    Icarus (d_cosim, build/cal_fsm.vvp from make fsm-model), a transient from
    power-down through the wake-up and calibration to a +10 % step on sector 0
    at 2.0 ms, to 2.9 ms;
-2. the settled post-trim baseline (design review, second round, case 1):
+2. the settled post-trim baseline (design review table, case 1 and R15):
    vout once the readout's adaptive element has carried vfb2's leakage, that
    is vfb2 at 1.9 ms plus the readout's settled V_off from its leak balance
    at this corner (benches/ro_vfb2.py; a plain operating point of the floating

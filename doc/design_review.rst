@@ -232,8 +232,9 @@ Second round: the first cut
 
 :R23: *Reasons in the pending list.* The list named leakage as the cause of the mismatch rows;
     R14 shows it is the sector's DC level. The reasons must follow the one-device-at-a-time run.
-:Built: that run (benches/pr_groups.py). signoff/pending is being rewritten by the lead at this
-    landing; the reasons for global_rejection, polarity_symmetry and mc_delta_sigma are part of it.
+:Built: that run (benches/pr_groups.py). signoff/pending was rewritten from the sign-off runs of
+    this landing: each unmet row carries its figure, the run that made it and its cause as far as
+    it was analysed, and says so where it was not.
 :Rows: none (a document).
 :Status: TBD
 
@@ -271,10 +272,9 @@ Second round: the plan's revision 2
     the DAC's +0.496·I_T, and err rises. Needed: σ_v ≤ 4.4 mV with a full-area replica, or ±75 %.
 :Built: both: a replica follower of five fingers equal to the readout's four, at 5/4 of its
     currents, and a DAC reaching about ±0.8·I_T; trim_dac prints its reach in units of I_T; mc
-    prints code_trim for every sample. A row on the trimmed code over the 50 samples: not built;
-    it stands in signoff/pending (mc_baseline_post judges every sample after release).
-:Rows: dac_range_lo, dac_range_hi, sa_offset_sigma, mc_baseline_post, calibration_no_err,
-    trim_10nA
+    runs the SAR on each sample as cal_fsm times it and holds its code inside 1 to 254.
+:Rows: dac_range_lo, dac_range_hi, sa_offset_sigma, mc_trim_in_range, mc_baseline_post,
+    calibration_no_err, trim_10nA
 :Status: TBD
 
 :R26: *Wake rule in reset mode.* In reset the damping grows with √I_ph, so ≤ 20 % overshoot at
