@@ -17,6 +17,10 @@ antibump bench: I_outer against dV, fitted alpha, common-mode step, array global
 *   dcm_pct                   : change of I_sum for a 0.70 -> 0.80 V common-mode
 *                               step at dV = 0, percent of I_sum
 *   vds_outer_mv, vds_sink_mv : isum - tail and the NU sink's V_DS at dV = 0
+*   delta_pm_pos_mv,          : the sector offsets delta (vrcp_k - vavg, each sign)
+*   delta_pm_neg_mv             at which the polarity ratio of a +-10 % step on
+*                               that sector falls to 0.4 (R30), from the cell's
+*                               I_outer(dV) and the log readout
 * Figures (part 2, array at cm 0.75 V, mirror into iro held at 0.45 V):
 *   gr_array                  : dI_sum(all eight +90 mV) / dI_sum(sector 0 +90 mV)
 *   di_one_pct                : dI_sum for sector 0 +90 mV, percent of I_sum
@@ -141,6 +145,65 @@ echo "ut_kappa_fit_mv = $&ut_kappa_fit_mv"
 echo "dv_centre_mv = $&dv_centre_mv"
 echo "vds_outer_mv = $&vds_outer_mv"
 echo "vds_sink_mv = $&vds_sink_mv"
+* part 1d: polarity ratio against a sector's rest offset delta (R30). The
+* sector's step is A1*(U_T/kappa)*ln(1.1) or ln(0.9) at vrcp, A1 = 34 (the
+* receptor row's floor: a smaller step reaches less far into the flanks);
+* vavg takes 1/8 of it, so dV moves by 7/8 and each other sector's by -1/8. At
+* rest the sector sits at delta and the seven others at -delta/7 (vavg is the
+* mean). The readout is logarithmic: its swing goes as ln(S/S0), S the summed
+* outer current of the eight cells, read from this cell's I_outer(dV) on a
+* 0.25 mV grid. The first delta of each sign at which the smaller swing over
+* the larger falls under 0.4. Indices count 0.25 mV steps.
+set utk = $&ut_kappa_mv
+dc vdm -0.3 0.3 0.25m
+let iw = i(vis)
+let n0 = 1200
+let a1 = 34
+let sp = floor(4*a1*$utk*ln(1.1) + 0.5)
+let sn = floor(4*a1*$utk*ln(0.9) + 0.5)
+let spo = floor(7*sp/8 + 0.5)
+let spe = floor(sp/8 + 0.5)
+let sno = floor(7*sn/8 + 0.5)
+let sne = floor(sn/8 + 0.5)
+let delta_pm_pos_mv = 999
+let delta_pm_neg_mv = -999
+let sg = 1
+repeat 2
+  let d = 0
+  let found = 0
+  while found < 0.5
+    let dd = sg*d
+    let de = floor(-dd/7 + 0.5)
+    let s0 = iw[n0 + dd] + 7*iw[n0 + de]
+    let s1 = iw[n0 + dd + spo] + 7*iw[n0 + de - spe]
+    let s2 = iw[n0 + dd + sno] + 7*iw[n0 + de - sne]
+    let l1 = abs(ln(s1/s0))
+    let l2 = abs(ln(s2/s0))
+    let pm = l1/l2
+    if l2 < l1
+      let pm = l2/l1
+    end
+    if pm < 0.4
+      let found = 1
+      if sg > 0
+        let delta_pm_pos_mv = dd/4
+      else
+        let delta_pm_neg_mv = dd/4
+      end
+    end
+    let d = d + 1
+    if d > 600
+      let found = 1
+    end
+  end
+  let sg = -1
+end
+let sp = sp/4
+let sn = sn/4
+echo "step_pos_mv = $&sp"
+echo "step_neg_mv = $&sn"
+echo "delta_pm_pos_mv = $&delta_pm_pos_mv"
+echo "delta_pm_neg_mv = $&delta_pm_neg_mv"
 * part 2: array, sector 0 alone +90 mV, then all eight +90 mV
 dc vs0 0 0.09 0.09
 meas dc ia0 find i(visa) at=0

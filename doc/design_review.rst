@@ -261,9 +261,9 @@ Second round: the plan's revision 2
     whose enable floats Mpi's source.
 :Built: the table as rows: each block's share (eight receptors at 0.75 nA, readout 4, mirror 1,
     DAC 2, bias 5, comparator 5, array 15: 38 nA of limits) and the whole within 40 nA;
-    benches/pd.sp prints vdda, vddd and ibias apart; Mpe cuts Mpi's source and Mpn Nf's drain. A
-    bench figure of the kit's gate-current density: not built; it stands in signoff/pending.
-:Rows: powerdown_budget, powerdown_current, pr_powerdown_share, ro_powerdown, mirror_powerdown,
+    benches/pd.sp prints vdda, vddd and ibias apart; Mpe cuts Mpi's source and Mpn Nf's drain;
+    benches/gate_density.sp measures the kit's gate-current density with vdda across the oxide.
+:Rows: gate_density_n, powerdown_budget, powerdown_current, pr_powerdown_share, ro_powerdown, mirror_powerdown,
     dac_powerdown, bias_powerdown, sa_powerdown, array_powerdown
 :Status: TBD
 
@@ -321,9 +321,10 @@ Second round: the plan's revision 2
     margin. Rule: 3.7·σ_δ plus the systematic offset within 0.8 of the worse sign's δ.
 :Built: A1_eff of 34 or more; pr_dc_spread's limit follows the rule at A1 = 34 with the array's,
     kT/C and V_off terms taken off; the bump's systematic centre within 0.5 mV; mc prints pm_ratio
-    and delta0..7. The antibump deck's δ sweep for both signs: not built; it stands in
-    signoff/pending.
-:Rows: pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
+    and delta0..7; the antibump deck sweeps a sector's rest offset δ for both signs and prints
+    where the polarity ratio of a ±10 % step falls to 0.4 (from the cell's I_outer(dV) on
+    transistors, A1_eff 34 and the log readout).
+:Rows: ab_delta_pm_pos, ab_delta_pm_neg, pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
     fa_offset_sigma, polarity_symmetry, polarity_10nA
 :Status: TBD
 

@@ -41,7 +41,55 @@ of the specification not built yet. Other targets: `make corners`, `make mc`,
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from run C3: `bash .ci/run` (make test) on a clean clone of commit
+292a027 on 2026-12-22, 8 cores, empty HOME, shared/ beside it: 21.5 minutes of
+wall time, 150 CPU-minutes of benches (the table of each bench's time is printed
+by CI). Every channel, mc, flicker and power-down run simulates the drawn
+fa_ab_array from its extraction (capacitance only) and every other block from
+its schematic: "extracted" below. Corners: typ (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). Unmet rows stand in
+signoff/pending with their figures and reasons. Verdicts of that run: SIGNOFF
+PASS fa_ab_array; SIGNOFF OPEN specring (all that failed is on the pending list).
+
+| specification row | limit | typ | slow_cold | fast_hot | view | status |
+|---|---|---|---|---|---|---|
+| single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 125.6 | 116.7 | 126.6 | extracted | met |
+| global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.012 | | | extracted | met |
+| polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.67 | | | extracted | met |
+| calibration_time (en to done, vout within 5 mV of its settled baseline) | ≤ 2 ms | 1.258 | 1.258 | 1.258 | extracted | met |
+| active_current (vdda + vddd + ibias) | ≤ 3 µA | 1.001 | | | extracted | met |
+| powerdown_current (vdda) | ≤ 50 nA | | | 34.6 | extracted | met |
+| model_agreement | ≤ 20 % | | | | | not built (issue 7) |
+| active_current_stretch | ≤ 1.5 µA | 1.001 | | | extracted | met |
+| single_sector_peak_100pA (stretch) | ≥ 60 mV | 126.2 | 71.5 | 6.0 | extracted | missed at fast_hot (pending) |
+
+Offsets before and after trim (50 samples, typ, run C3): the sectors' rest
+offsets vrcp_k − vavg have σ 2.33 mV (row mc_delta_sigma, at most 4); the trimmed
+codes span 86 to 172 (mc_trim_in_range, 1 to 254); vout − vref after the
+release at the trimmed code lies within −1.61 to +1.48 mV (mc_baseline_post,
+±5 mV). The calibrating channel (cal_fsm's RTL in the loop) trims to codes 125,
+113 and 134 at typ, slow_cold and fast_hot, settles within 0.88, 0.02 and 1.60
+mV (settle_error, at most 5), and cal_fsm's stdcell netlist on transistors
+reaches the same code and done time from the same comparator decisions
+(fsm_matches_rtl) at every corner.
+
+Project rows (same run; worst over the three corners unless a corner is named):
+
+| block | rows and worst figures | status |
+|---|---|---|
+| photoreceptor | A1_eff ≥ 34.4 (≥ 34); leakage V_off 1.0–1.33 mV (±5), σ 0.84 mV (≤ 1); τ_adapt ≥ 26.5 ms (≥ 20); vfb error at the rst_pr fall ≤ 0.018 mV (±0.1); DC spread σ 3.31 mV (≤ 4.7); overshoot ≤ 2.8 % (1 nA), ≤ 8.6 % (100 pA); loop PM ≥ 72°, GM ≥ 57.6 dB | met |
+| readout | A2_eff ≥ 16.4 (≥ 15); V_off −0.42 to 1.86 mV (±2); τ_adapt ≥ 22.8 ms; release step ≤ 0.23 mV; reset settling ≤ 23.3 µs (≤ 25); I_sum/I_T 0.97–1.12 (±15 %); loop PM ≥ 91.5°, GM ≥ 34.3 dB | met |
+| mirror, DAC, bias | mirror gain −1.33 to +1.70 % (±3 %), start-up from power-down −0.70 to +0.54 % after 150 µs; DAC DNL 0.48 / −0.15 LSB, reach −0.87 / +0.81 I_T (±0.75); bias tail 9.76–10.0 nA | met |
+| fa_ab_array | follower offset ≤ 0.68 mV systematic, σ 1.18 mV; τ_vavg ≤ 1.05 µs; loop PM ≥ 59.8°, GM ≥ 20.7 dB; antibump α 3.9–4.6, centre within 0.06 µV, σ 1.12 mV, common-mode share ≤ 0.24 % (extracted array 0.23 %); centroid offset 0 µV under a 1 mV/mm gradient | met |
+| strongarm | offset σ 1.10 mV (≤ 2, 20 samples); decision 285 ns; power-down 4.9 nA (≤ 5) | met |
+| power-down (fast_hot) | whole channel 34.6 nA against the plan's 40 nA table; array 14.3 nA (≤ 15) and every block's share within its term | met |
+| cal_fsm and clock | 41.2 cycles en to done with 10 ns clock edges (clock_slow_edges); err with a stuck comparator and with ibias = 0 | met |
+| 10 nA background (analog core and SAR) | peak ≥ 123.4 mV, polarity ≥ 0.91, global ≤ 0.026, code 113–133 | met |
+| flicker (100 Hz, 10 %) | ripple 0.90 mV at typ (≤ 5); global ratio under frozen flicker ≤ 0.083; vrcp window at 1 nA −89 mV (slow_cold) and −111 mV (fast_hot), top headroom case −79 mV | window rows unmet (pending) |
+
+Faults: the antibump with one middle device at half width is caught by ab_centre
+(3.25 mV at slow_cold); one array cell's halves on one side of the centre is
+caught by centroid_offset (113 µV).
 
 ## Block diagram
 
