@@ -7,7 +7,7 @@ second read the first cut (R14 to R23, R31) and then the plan's revision 2 (R24 
 entry gives the finding in the project's words (the field named by its number), what the project
 built for it (circuit change, bench, test), the rows that judge it by their names in
 signoff/\*.toml, and its status. "Built" means that the circuit, deck, script or row is in the
-repository; whether a row passes is its status, filled by the lead from the final sign-off run.
+repository; whether a row passes is its status, from the sign-off run named in each entry (the README names the run).
 What is not built stands in signoff/pending. The specification's rows are those of
 signoff/specring.limits.toml; every other row is the project's own.
 
@@ -22,7 +22,8 @@ First round: the plan
     both forms (i65_sech2_na, i65_eq13_na); an offset-binary DAC, (code − 128)·I_LSB. The
     real-number model with the corrected forms: not built; it stands in signoff/pending.
 :Rows: ab_alpha, single_sector_peak, typ_single_sector_peak
-:Status: TBD
+:Status: (run C4) met: α 3.9-4.6 (ab_alpha); single-sector peak 116.7-126.6 mV at the three corners
+    on the extracted array. The model's corrected forms: not built (pending: model).
 
 :R2: *Capacitor ratios are not gains.* With an amplifier gain of 50-150 a divider of 24 gives 14-20
     and one of 15 gives 11-14, and the slow_cold peak falls below 60 mV. Gains must be budgeted as
@@ -31,7 +32,8 @@ First round: the plan
     drawn for A1_eff ≥ 34 (R30); the readout's for A2_eff ≥ 15. The photoreceptor deck prints
     a1_eff beside cap_ratio; readout_loop prints a2_eff.
 :Rows: pr_a1_eff, pr_divider_gain, ro_a2_eff
-:Status: TBD
+:Status: (run C4) met: A1_eff 34.4-35.4 (pr_a1_eff, at least 34), A2_eff 16.4-17.5. At the crossing
+    ss_hot A1_eff is 20.6 (pending: crossing-photoreceptor-ss_hot).
 
 :R3: *Global rejection on nominal devices.* With all eight sectors stepped, the plan's tails moved
     about 2 % per 75 mV of common mode and vavg trailed the receptors by microseconds, so the
@@ -41,7 +43,9 @@ First round: the plan
     fa_ota deck; a lower bound on the receptor's rise. The all-eight step at 20, 50 and 100 µs
     rise: not built; it stands in signoff/pending.
 :Rows: ab_cm_share, array_cm_share, fa_tau_vavg, pr_rise, global_rejection, global_10nA
-:Status: TBD
+:Status: (run C4) partly: common-mode share ≤ 0.24 % (cell) and 0.23 % (extracted array), τ_vavg ≤
+    1.05 µs, global_rejection 0.012 at worst over 50 samples; the rise-time variants are not
+    built (pending: review-R3-rise).
 
 :R4: *Wake-up with pd parked high.* Only the photocurrent brings a high pd down (hundreds of µs at
     1 nA, ms at 100 pA), and a vfb error left at the rst_pr fall reaches vout times A1 for
@@ -52,7 +56,10 @@ First round: the plan
     rst_pr fall at 1 nA and 100 pA. The channel at 100 pA logging vfb at the rst_pr edge, and a run
     with a longer WAKE: not built; they stand in signoff/pending.
 :Rows: pr_wake_error, calibration_sequence
-:Status: TBD
+:Status: (run C4) partly: the vfb error at the rst_pr fall is within 0.018 mV at 1 nA at every
+    corner; at 100 pA and fast MOS the wake is 1.5-1.7 ms and the 100 pA stretch peak is missed
+    at fast_hot (pending: stretch-100pA); the channel at 100 pA logging vfb and a longer WAKE
+    are not built (pending: review-R4-100pA).
 
 :R5: *Last decision, release and done on one edge.* A one-LSB change and the readout's release
     charge (about 3 mV on C_fb2) landed after done, untrimmed. Needed: HOLD and RELEASE states, a
@@ -61,7 +68,8 @@ First round: the plan
     (tb/cal_fsm_tb.sv, run by make test) checks that the code last changes a cycle or more before
     rst_ro falls and done comes two or more after; mc and channel print baseline_post_mv.
 :Rows: ro_release_step, mc_baseline_post, calibration_sequence, fsm_matches_rtl
-:Status: TBD
+:Status: (run C4) met: release step ≤ 0.23 mV; vout − vref after release −1.61 to +1.48 mV over 50
+    samples; en to done 1.258 ms; the stdcell FSM matches the RTL at every corner.
 
 :R6: *Headroom at one light level.* The plan sized the window at one background, upward only. At
     fast_hot a −10 % global step leaves a tail about 75 mV of V_DS (vout −36 mV); at slow_cold a
@@ -72,7 +80,10 @@ First round: the plan
     calibrating channel at 10 nA: not built; it stands in signoff/pending.
 :Rows: single_sector_peak_100pA, peak_10nA, polarity_10nA, global_10nA, trim_10nA,
     flicker_window_lo_100pA, flicker_window_hi_10nA
-:Status: TBD
+:Status: (run C4) partly: at 10 nA the analog core with its SAR meets peak (≥ 123 mV), polarity (≥
+    0.91), global ratio (≤ 0.026) and trim range at every corner; the 100 pA stretch peak is
+    missed at fast_hot; the top headroom case misses its vrcp window by 79 mV (pending); the
+    calibrating channel at 10 nA is not run (pending: review-R6-10nA-channel).
 
 :R7: *100 Hz flicker.* Lamp flicker, which the source paper's discussion names, passes at full
     gain: ±60-90 mV at vrcp takes the signal's headroom, and a release at a random phase freezes
@@ -81,7 +92,8 @@ First round: the plan
     over one period, on the analog core with the DAC at 8'h80. The code spread over release
     phases, and the model's flicker record: not built; they stand in signoff/pending.
 :Rows: flicker_ripple, flicker_window_lo, flicker_window_hi
-:Status: TBD
+:Status: (run C4) partly: ripple 0.90 mV at typ (≤ 5); the vrcp window rows at 1 nA are unmet
+    (pending); the code spread over release phases is not built (pending: review-R7-phases).
 
 :R8: *A saturated trim still reports done.* With ibias missing, a stuck comparator or a scene out
     of range the SAR ends at a rail and done rises with vout taken as valid. err must rise at
@@ -90,7 +102,9 @@ First round: the plan
     cmp stuck at 0 on transistors; benches/nobias.sp, the channel with ibias = 0. The datasheet:
     not built; it stands in signoff/pending.
 :Rows: fsm_stuck_err, nobias_err, calibration_no_err
-:Status: TBD
+:Status: (run C4) met: err rises with the comparator stuck (Icarus and stdcell on transistors) and
+    with ibias = 0; err = 0 at every corner in the channel. The datasheet's trim range: not
+    built (pending: datasheet).
 
 :R9: *Statistics of the polarity budget.* The worst of eight sectors in each of 50 samples is
     about 3.7 σ, not the plan's 2.3 σ; the follower's systematic offset and the kT/C step at
@@ -100,7 +114,9 @@ First round: the plan
     delta0..7; pair offsets of follower and antibump over mismatch.
 :Rows: fa_sys_offset, fa_sys_offset_low, fa_sys_offset_high, fa_offset_sigma, ab_offset_sigma,
     ab_centre, mc_delta_sigma, polarity_symmetry
-:Status: TBD
+:Status: (run C4) met: follower systematic offset within ±0.68 mV, σ 1.18 mV; antibump σ 1.12 mV,
+    centre within 0.1 µV; σ of the sectors' rest offsets 2.33 mV over 50 samples (≤ 4); polarity
+    ratio 0.67 at worst.
 
 :R10: *Run time.* No budget: a transistor FSM over milliseconds at three corners plus 50 samples
     could pass two hours on a two-core CI. Budget: 180 CPU-minutes in all, 20 minutes a run,
@@ -109,7 +125,9 @@ First round: the plan
     (tests/test_run_times.py); channel.py prints run_min; the channel benches run cal_fsm's RTL
     through d_cosim and its stdcell netlist apart in benches/fsm.sp; mc folds in the trim.
 :Rows: channel_run_time
-:Status: TBD
+:Status: (run C4) met but one: 150 CPU-minutes in all (≤ 180) and 9.9 minutes the longest run (≤ 20)
+    in run C3; the longest mc sample took 2.01 CPU-minutes against 2 (pending: review-R10-mc-
+    sample).
 
 :R11: *Gate leakage on floating nodes.* vfb and vfb2 float while thin-oxide gates on them leak;
     at fast_hot tens of fA through the adaptive element move vout − vfb by 0.1-0.5 V and shorten
@@ -117,7 +135,8 @@ First round: the plan
     budgets per node (R15, R29).
 :Built: as R15; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms.
 :Rows: pr_leak_offset, pr_leak_offset_sigma, pr_tau_adapt, ro_voff, ro_tau_adapt, settle_error
-:Status: TBD
+:Status: (run C4) met at the three corners (as R15); at the crossings ss_hot and ff_hot_lov the
+    readout misses V_off and τ (pending: crossing-readout-ss_hot, crossing-readout-ff_hot_lov).
 
 :R12: *Comparator offset.* The SAR settles where the readout's input is I_T·e^(κv/U_T), v the
     comparator's offset: 5 mV moves the readout's gain by −13 to +15 %. Budget: σ ≤ 2 mV, and
@@ -126,7 +145,7 @@ First round: the plan
     the strongarm deck finds the offset by bisection behind the readout's and replica's source
     impedances; mc prints code_trim and baseline_post_mv for every sample.
 :Rows: sa_offset_sigma, sa_decision_time, mc_baseline_post, single_sector_peak
-:Status: TBD
+:Status: (run C4) met: comparator offset σ 1.10 mV over 20 samples; decision 272-285 ns.
 
 :R13: *Reset-mode ringing.* In reset (DC log) mode the receptor's output carries C_in, a second
     slow pole; a plain stage gives a Q near 2, ringing through WAKE. The plan asked ≤ 20 %
@@ -135,7 +154,8 @@ First round: the plan
     (R20); the vfb error at the rst_pr fall (R26). The reset-mode overshoot rows went with R26.
 :Rows: pr_overshoot, pr_overshoot_100pA, pr_loop_pm_reset, pr_loop_gm_reset,
     pr_loop_pm_reset_100pA, pr_loop_gm_reset_100pA, pr_wake_error
-:Status: TBD
+:Status: (run C4) met: overshoot ≤ 2.8 % at 1 nA and ≤ 8.6 % at 100 pA; reset-mode phase margin ≥
+    72°, gain margin ≥ 57 dB.
 
 Second round: the first cut
 ---------------------------
@@ -149,7 +169,8 @@ Second round: the first cut
     benches/pr_groups.py puts mismatch on one device group at a time (three seeds, no row);
     pr_leak prints the reset level; mc prints delta_rst0..7.
 :Rows: pr_dc_spread, mc_delta_sigma, global_rejection, polarity_symmetry
-:Status: TBD
+:Status: (run C4) met: receptor DC spread σ 3.31 mV (≤ 4.7, 20 samples), sectors' rest offsets σ 2.33
+    mV over 50 samples; global_rejection and polarity_symmetry met.
 
 :R15: *Leakage against the adaptive element.* A node settles at V_off = I_leak·τ/C_fb, so τ ≥ 0.2 s
     on 61 fF allows 3 fA at fast_hot, where Mfb leaked 90 fA; the readout's baseline settled
@@ -160,7 +181,8 @@ Second round: the first cut
     the followers' drains at vt. Leak balances (benches/pr_leak.sp, benches/ro_vfb2.py) stand in
     for transients and operating points, which gave wrong answers on these nodes (design failures).
 :Rows: pr_leak_offset, pr_leak_offset_sigma, ro_voff, settle_error, calibration_time
-:Status: TBD
+:Status: (run C4) met: receptor V_off 1.0-1.33 mV, σ 0.84 mV, τ ≥ 26.5 ms; readout V_off −0.42 to
+    1.86 mV, τ ≥ 22.8 ms; settle_error ≤ 1.6 mV; calibration_time 1.258 ms at every corner.
 
 :R16: *Trim range at fast_hot.* The nFET bias lines gave 16 nA for 10 and the isum mirror a gain
     of 1.19, so I_sum was 1.6·I_T and the SAR ended at code 0 with err = 1. Needed: I_T, I_LSB and
@@ -170,7 +192,9 @@ Second round: the first cut
     with a start-up from power-down; ro_isum reads I_sum over the readout's own I_T.
 :Rows: bias_tail_current, ro_isum_ratio, mirror_gain_err_max, mirror_gain_err_min,
     mirror_startup, calibration_no_err, trim_10nA
-:Status: TBD
+:Status: (run C4) met: tail current 9.76-10.0 nA; I_sum/I_T 0.97-1.12; mirror gain −1.33 to +1.70 %,
+    within 0.7 % 150 µs after a start from power-down; err = 0 at every corner. At the crossing
+    ss_cold_hiv I_sum/I_T is 1.21 (pending: crossing-readout-ss_cold_hiv).
 
 :R17: *Clock edges.* With 5 ns edges the first cut's stdcell flops raced (done at 0.55 ms); it ran
     only with 0.2 ns edges, beyond the library's maximum transition. clk must be buffered in the
@@ -183,7 +207,8 @@ Second round: the first cut
     transistors, the host's 1 kΩ driver into a load that gives a 10-90 % time of 10 ns; each 1 nA
     channel run replays its comparator decisions into that deck at 2 ns edges through 1 kΩ.
 :Rows: clock_slow_edges, fsm_matches_rtl
-:Status: TBD
+:Status: (run C4) met: 41.2 cycles from en to done with 10 ns edges (clock_slow_edges); the stdcell
+    netlist matches the RTL at every corner with 2 ns edges.
 
 :R18: *Power-down gate current.* At fast_hot 21 µm² of park and clamp gates on en_b, at about
     4.4 nA/µm², drew 154 of the first cut's 190 nA against 50 nA. At most 5 µm² of gate may sit
@@ -193,14 +218,15 @@ Second round: the first cut
     fast_hot: vdda current plus what its gates draw from the enable lines.
 :Rows: powerdown_current, powerdown_budget, pr_powerdown_share, ro_powerdown, mirror_powerdown,
     dac_powerdown, bias_powerdown, sa_powerdown, array_powerdown
-:Status: TBD
+:Status: (run C4) met: 34.6 nA in power-down at fast_hot (≤ 50; the plan's table ≤ 40), every block's
+    share within its term.
 
 :R19: *DAC monotonicity.* At fast_hot the foot switches, off at V_GS = 0, leaked as much as the low
     bits carry (DNL 5.2 LSB). Each bit must be steered between iro and a rail instead.
 :Built: spice/trim_dac.sp: every sink always on, steered to iro or vdda, each bit under its own
     cascode; the trim_dac deck builds all 256 codes from static bit currents.
 :Rows: dac_dnl_max, dac_dnl_min
-:Status: TBD
+:Status: (run C4) met: DNL 0.48 / −0.15 LSB at worst.
 
 :R20: *Stability from a loop gain.* Step overshoot read through an assumed second-order loop hides
     a third pole or a low gain margin. Each loop needs an .ac loop gain by Tian's method at each
@@ -213,14 +239,15 @@ Second round: the first cut
     pr_loop_gm_normal_100pA, ro_loop_pm_reset, ro_loop_gm_reset, ro_loop_pm_normal,
     ro_loop_gm_normal, fa_loop_pm_mid, fa_loop_gm_mid, fa_loop_pm_low, fa_loop_gm_low,
     fa_loop_pm_high, fa_loop_gm_high, ro_phase_margin, ro_overshoot, pr_overshoot
-:Status: TBD
+:Status: (run C4) met: phase margins ≥ 72° (receptor), ≥ 91° (readout), ≥ 59.8° (follower); gain
+    margins ≥ 57, 34 and 20.7 dB.
 
 :R21: *StrongARM offset.* 3.0 mV of σ against 2 mV moves the trimmed transimpedance by up to
     ±30 % at 3 σ. Needed: a larger pair or a preamplifier, still with no static current.
 :Built: as R12; the preamplifier is biased only while rst_ro = 1 and rst_pr = 0 (SETTLE, SAR,
     HOLD); no SR latch, as cal_fsm samples cmp at the edge that ends the evaluation.
 :Rows: sa_offset_sigma, sa_powerdown, sa_decision_time, mc_baseline_post
-:Status: TBD
+:Status: (run C4) met: offset σ 1.10 mV; 4.9 nA in power-down at fast_hot (≤ 5).
 
 :R22: *Tests of the measurement code.* The channel driver's cal_time and settle_err code and the
     run-time table had no tests; a swapped edge or a unit slip would pass unseen. Needed: known
@@ -228,7 +255,7 @@ Second round: the first cut
 :Built: tests/test_channel.py (settling window, bit order, log parsing, the stdcell replay),
     tests/test_run_times.py, tests/test_loopgain.py; make tests runs them, and make test needs it.
 :Rows: none; a failing test stops make test.
-:Status: TBD
+:Status: (run C4) met: make tests ran 35 tests, all passing, in run C3.
 
 :R23: *Reasons in the pending list.* The list named leakage as the cause of the mismatch rows;
     R14 shows it is the sector's DC level. The reasons must follow the one-device-at-a-time run.
@@ -236,7 +263,8 @@ Second round: the first cut
     this landing: each unmet row carries its figure, the run that made it and its cause as far as
     it was analysed, and says so where it was not.
 :Rows: none (a document).
-:Status: TBD
+:Status: (run C4) done: the pending list follows the runs of this landing, each unmet row with its
+    figure and run.
 
 :R31: *Junction areas and wire loads.* Only 24 devices of the ten block files stated ad, as, pd and
     ps (none in antibump, fa_ota, fa_ab_array or mirror), and no net carried a wire load, so
@@ -249,7 +277,7 @@ Second round: the first cut
     against schematic figures of the array stand as a recorded hand run in the design failures
     note (vavg's wiring, tau_vavg); no row compares the two.
 :Rows: array_cm_share (on the extracted array)
-:Status: TBD
+:Status: (run C4) done as stated; the premise on zero junction areas did not hold for this kit.
 
 Second round: the plan's revision 2
 -----------------------------------
@@ -265,7 +293,8 @@ Second round: the plan's revision 2
     benches/gate_density.sp measures the kit's gate-current density with vdda across the oxide.
 :Rows: gate_density_n, powerdown_budget, powerdown_current, pr_powerdown_share, ro_powerdown, mirror_powerdown,
     dac_powerdown, bias_powerdown, sa_powerdown, array_powerdown
-:Status: TBD
+:Status: (run C4) met: gate-current density 3.44 nA/µm² (nFET) and 0.39 nA/µm² (pFET) at fast_hot,
+    within the table's 7.3; 34.6 nA in all.
 
 :R25: *Trim range over mismatch.* The readout-to-replica offset (a quarter-size replica doubles its
     σ) and the comparator's give σ_v of about 6.3 mV; the worst of 50 then needs 1.48·I_T, past
@@ -275,7 +304,8 @@ Second round: the plan's revision 2
     runs the SAR on each sample as cal_fsm times it and holds its code inside 1 to 254.
 :Rows: dac_range_lo, dac_range_hi, sa_offset_sigma, mc_trim_in_range, mc_baseline_post,
     calibration_no_err, trim_10nA
-:Status: TBD
+:Status: (run C4) met: DAC reach −0.87 / +0.81 I_T; trimmed codes 86-172 over 50 samples, err = 0 at
+    every corner.
 
 :R26: *Wake rule in reset mode.* In reset the damping grows with √I_ph, so ≤ 20 % overshoot at
     100 pA forces ζ ≥ 1.44 at 1 nA and a wake of 390-480 µs. The rule becomes the vfb error at the
@@ -284,7 +314,8 @@ Second round: the plan's revision 2
 :Built: the photoreceptor deck prints vfb's error at the rst_pr fall (18 cycles after en) at 1 nA,
     and at 100 pA with its wake time; C_inp damps the loop; WAKE stays at 16 cycles.
 :Rows: pr_wake_error, pr_loop_pm_reset, pr_loop_pm_reset_100pA, calibration_sequence
-:Status: TBD
+:Status: (run C4) met: vfb error at the rst_pr fall within 0.018 mV at 1 nA at every corner, printed
+    at 100 pA; WAKE 16 cycles.
 
 :R27: *A broken centroid shows in no simulation.* The kit's mismatch has no position term and the
     extraction gives capacitance only, so the layout fault moves no simulated figure. A command
@@ -295,7 +326,7 @@ Second round: the plan's revision 2
     and prints each cell's distance and offset under an assumed 1 mV/mm gradient; the fault
     centroid_one_side puts one cell's halves on one side.
 :Rows: centroid_offset (signoff/fa_ab_array.toml), with the fault centroid_one_side
-:Status: TBD
+:Status: (run C4) met: centroid offset 0 µV; the layout fault is caught (113 µV).
 
 :R28: *Flicker frozen at release, then a global step.* A release at the crest freezes about 4 mV
     on every vfb, ±120-130 mV on every vrcp for several τ_adapt; a −10 % global step then takes
@@ -306,7 +337,9 @@ Second round: the plan's revision 2
     highest vrcp against the array's input window.
 :Rows: flicker_global_ratio, flicker_window_lo, flicker_window_hi, flicker_window_lo_100pA,
     flicker_window_hi_10nA, flicker_ripple
-:Status: TBD
+:Status: (run C4) partly: the global ratio under frozen flicker is 0.083 at worst; the bottom
+    headroom case (100 pA, fast_hot) keeps 659 mV; the vrcp window rows at 1 nA and the top case
+    at 10 nA are unmet by 79-111 mV (pending).
 
 :R29: *Adaptation time against the peak.* With τ of 10 ms a stage, a step rising in 0.5 ms keeps
     about 86 % of its peak. Each stage needs τ ≥ 20 ms (about 93 %), the loss in the peak margin.
@@ -314,7 +347,8 @@ Second round: the plan's revision 2
     fast_hot; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms. The datasheet's τ at
     each corner: not built; it stands in signoff/pending.
 :Rows: pr_tau_adapt, ro_tau_adapt, single_sector_peak
-:Status: TBD
+:Status: (run C4) met: τ ≥ 26.5 ms (receptor) and ≥ 22.8 ms (readout) at every corner. The
+    datasheet's τ: not built (pending: datasheet).
 
 :R30: *σ_δ for both signs.* The budget left out kT/C and the V_off spread, and its 28 mV held only
     for positive δ: at A1 = 28, slow_cold, the polarity ratio reaches 0.4 at −18 mV, a 7 %
@@ -326,7 +360,9 @@ Second round: the plan's revision 2
     transistors, A1_eff 34 and the log readout).
 :Rows: ab_delta_pm_pos, ab_delta_pm_neg, pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
     fa_offset_sigma, polarity_symmetry, polarity_10nA
-:Status: TBD
+:Status: (run C4) partly: the positive side meets the rule (27-32.5 mV); the negative side is −19.25
+    mV at slow_cold against −19.75 at the budget's σ_δ (pending: ab_delta_pm_neg); with the
+    measured σ_δ of 2.33 mV the rule holds, and polarity_symmetry is 0.67 at worst.
 
 Cases 1 and 2
 -------------
@@ -339,7 +375,7 @@ as case 1 and case 2 of the second review; they stand apart from R1 to R31.
 :Built: channel.py takes the settled baseline as vfb2 at 1.9 ms plus ro_vfb2's V_off;
     cal_time_ms counts from the first time done = 1 and vout stays within 5 mV of it.
 :Rows: calibration_time, settle_error
-:Status: TBD
+:Status: (run C4) met: calibration_time 1.258 ms and settle_error ≤ 1.6 mV at every corner.
 
 :Case 2: The specification sets the single-sector peak on the extracted array; the plan's channel
     ran schematics only.
@@ -347,4 +383,4 @@ as case 1 and case 2 of the second review; they stand apart from R1 to R31.
     signoff simulate its extraction (capacitance only) wherever the cell is used; DRC, LVS and
     extraction in signoff/fa_ab_array.toml.
 :Rows: single_sector_peak, array_cm_share
-:Status: TBD
+:Status: (run C4) met: every channel, mc, flicker and power-down run simulates the extracted array.
