@@ -125,9 +125,8 @@ First round: the plan
     (tests/test_run_times.py); channel.py prints run_min; the channel benches run cal_fsm's RTL
     through d_cosim and its stdcell netlist apart in benches/fsm.sp; mc folds in the trim.
 :Rows: channel_run_time
-:Status: (run C4) met but one: 150 CPU-minutes in all (≤ 180) and 9.9 minutes the longest run (≤ 20)
-    in run C3; the longest mc sample took 2.01 CPU-minutes against 2 (pending: review-R10-mc-
-    sample).
+:Status: (run C4) met: 152 CPU-minutes in all (≤ 180) and the longest mc sample 1.94
+    CPU-minutes (≤ 2) in run C4; run C3 had 2.01 CPU-minutes for its longest sample.
 
 :R11: *Gate leakage on floating nodes.* vfb and vfb2 float while thin-oxide gates on them leak;
     at fast_hot tens of fA through the adaptive element move vout − vfb by 0.1-0.5 V and shorten

@@ -41,6 +41,12 @@ of the specification not built yet. Other targets: `make corners`, `make mc`,
 
 ## Results
 
+Run C4: `bash .ci/run` on a clean clone of commit 420a00a on 2026-12-22, 8 cores,
+empty HOME: exit 0, SIGNOFF PASS fa_ab_array, SIGNOFF OPEN specring with 93 of 98
+spec items met (the five open ones are listed in signoff/pending), 152 CPU-minutes
+of benches, the longest mc sample 1.94 CPU-minutes. The table below has not yet
+been redrawn from run C4; its figures are run C3's.
+
 Figures from run C3: `bash .ci/run` (make test) on a clean clone of commit
 292a027 on 2026-12-22, 8 cores, empty HOME, shared/ beside it: 21.5 minutes of
 wall time, 150 CPU-minutes of benches (the table of each bench's time is printed
