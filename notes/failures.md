@@ -238,6 +238,18 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   so it was dropped. Operating-point-only runs at slow_cold: gmin 1e-10 and 200 gmin/source
   steps failed; itl1 = itl6 = 1000 (more Newton and source-stepping iterations) converged, and
   the FSM decks use it.
+- Stretch row single_sector_peak_100pA at fast_hot, 6.0 mV in run C4. Attempt on the channel
+  (R26 lets WAKE grow to 32 cycles): cal_fsm with WAKE_LAST 31 (5-bit counter) in a scratch
+  worktree, its RTL in the channel's d_cosim, `signoff sim ... channel --corner fast_hot --at
+  ibg=1e-10` (2026-12-22): peak 5.94 mV, code 128, err 0, done at 1.746 ms, baseline_post
+  8.7 mV (59.8 mV with WAKE 16). The rst_pr fall moves from 0.55 to 1.04 ms after en, but the
+  receptor's 100 pA wake at fast_hot takes 1.88 ms (photoreceptor deck, wake_100p_us; its
+  vfb error at the 0.55 ms fall is -93 mV): a vfb error e at the fall puts A1_eff * e on vrcp, so
+  the receptors still start far from their rest and the sector's step is lost. A WAKE long
+  enough (about 60 cycles) breaks the 2 ms calibration row. The same WAKE 32 at typ, 1 nA: code
+  125, peak 125.6 mV, baseline_post 0.15 mV, the settled baseline 0.6777 V, as with WAKE 16
+  (code 125, 0.145 mV, 0.6777 V): a longer WAKE leaves code and offsets unchanged (R4). Not
+  adopted: the fix has to be the receptor's wake.
 
 ## strongarm (second round, lead)
 
