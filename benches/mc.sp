@@ -62,40 +62,42 @@ vc6 code6 0 pwl(0 {c6*vddd} 1 {c6*vddd})
 vc7 code7 0 pwl(0 {c7*vddd} 1 {c7*vddd})
 
 * Photodiode k: +10 % pulse at tp0+k*tw2, -10 % at tn0+k*tw2, all-eight +10 % at
-* tg0 and -10 % at tg0+tw2; stim = 0 removes every pulse.
+* tg0 and -10 % at tg0+tw2; stim = 0 removes every pulse. Edges of 1 us; the
+* all-eight pulses rise and fall in tr8 (R3: 20, 50 and 100 us as well).
 .param a={0.1*stim}
+.param tr8=1u
 ipd0 pd0 0 pwl(0 {ibg} {tp0+0*tw2} {ibg} {tp0+0*tw2+1u} {ibg*(1+a)} {tp0+0*tw2+tw} {ibg*(1+a)} {tp0+0*tw2+tw+1u} {ibg}
 + {tn0+0*tw2} {ibg} {tn0+0*tw2+1u} {ibg*(1-a)} {tn0+0*tw2+tw} {ibg*(1-a)} {tn0+0*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd1 pd1 0 pwl(0 {ibg} {tp0+1*tw2} {ibg} {tp0+1*tw2+1u} {ibg*(1+a)} {tp0+1*tw2+tw} {ibg*(1+a)} {tp0+1*tw2+tw+1u} {ibg}
 + {tn0+1*tw2} {ibg} {tn0+1*tw2+1u} {ibg*(1-a)} {tn0+1*tw2+tw} {ibg*(1-a)} {tn0+1*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd2 pd2 0 pwl(0 {ibg} {tp0+2*tw2} {ibg} {tp0+2*tw2+1u} {ibg*(1+a)} {tp0+2*tw2+tw} {ibg*(1+a)} {tp0+2*tw2+tw+1u} {ibg}
 + {tn0+2*tw2} {ibg} {tn0+2*tw2+1u} {ibg*(1-a)} {tn0+2*tw2+tw} {ibg*(1-a)} {tn0+2*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd3 pd3 0 pwl(0 {ibg} {tp0+3*tw2} {ibg} {tp0+3*tw2+1u} {ibg*(1+a)} {tp0+3*tw2+tw} {ibg*(1+a)} {tp0+3*tw2+tw+1u} {ibg}
 + {tn0+3*tw2} {ibg} {tn0+3*tw2+1u} {ibg*(1-a)} {tn0+3*tw2+tw} {ibg*(1-a)} {tn0+3*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd4 pd4 0 pwl(0 {ibg} {tp0+4*tw2} {ibg} {tp0+4*tw2+1u} {ibg*(1+a)} {tp0+4*tw2+tw} {ibg*(1+a)} {tp0+4*tw2+tw+1u} {ibg}
 + {tn0+4*tw2} {ibg} {tn0+4*tw2+1u} {ibg*(1-a)} {tn0+4*tw2+tw} {ibg*(1-a)} {tn0+4*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd5 pd5 0 pwl(0 {ibg} {tp0+5*tw2} {ibg} {tp0+5*tw2+1u} {ibg*(1+a)} {tp0+5*tw2+tw} {ibg*(1+a)} {tp0+5*tw2+tw+1u} {ibg}
 + {tn0+5*tw2} {ibg} {tn0+5*tw2+1u} {ibg*(1-a)} {tn0+5*tw2+tw} {ibg*(1-a)} {tn0+5*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd6 pd6 0 pwl(0 {ibg} {tp0+6*tw2} {ibg} {tp0+6*tw2+1u} {ibg*(1+a)} {tp0+6*tw2+tw} {ibg*(1+a)} {tp0+6*tw2+tw+1u} {ibg}
 + {tn0+6*tw2} {ibg} {tn0+6*tw2+1u} {ibg*(1-a)} {tn0+6*tw2+tw} {ibg*(1-a)} {tn0+6*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 ipd7 pd7 0 pwl(0 {ibg} {tp0+7*tw2} {ibg} {tp0+7*tw2+1u} {ibg*(1+a)} {tp0+7*tw2+tw} {ibg*(1+a)} {tp0+7*tw2+tw+1u} {ibg}
 + {tn0+7*tw2} {ibg} {tn0+7*tw2+1u} {ibg*(1-a)} {tn0+7*tw2+tw} {ibg*(1-a)} {tn0+7*tw2+tw+1u} {ibg}
-+ {tg0} {ibg} {tg0+1u} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+1u} {ibg}
-+ {tg0+tw2} {ibg} {tg0+tw2+1u} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+1u} {ibg})
++ {tg0} {ibg} {tg0+tr8} {ibg*(1+a)} {tg0+tw} {ibg*(1+a)} {tg0+tw+tr8} {ibg}
++ {tg0+tw2} {ibg} {tg0+tw2+tr8} {ibg*(1-a)} {tg0+tw2+tw} {ibg*(1-a)} {tg0+tw2+tw+tr8} {ibg})
 cpd0 pd0 0 0.5p
 cpd1 pd1 0 0.5p
 cpd2 pd2 0 0.5p
