@@ -302,3 +302,61 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   each evaluation cycle ends to read cmp and give the code lines their next values at that
   cycle's end, the readout's release at the trimmed code in the same run: 1.4 minutes a sample.
   With 20 us steps that run stopped on ibias at a clk_cmp edge (sample 2); steps of 2 us.
+
+### Flicker headroom (R28; rows flicker_window_lo, flicker_window_hi, flicker_window_hi_10nA)
+
+Figures from `signoff sim signoff/specring.toml flicker --corner C --at ibg=I --at rel=R` in
+the flicker helper's worktree (drawn array), unless a hand run is named. Window: vrcp from
+0.5 V to vdda - 0.25 V (architecture, Budgets, headroom).
+
+- Where the excursion comes from (slow_cold, 1 nA, rel = 1, a hand copy of that run writing
+  vrcp): set point 0.617 V in reset; after the release at the crest the mean sits 77 mV lower
+  (the frozen ln(1.1)), the flicker adds +-71 mV, the -10 % step 80 mV more: lowest vrcp
+  0.411 V (window_lo -89.1 mV). rel = -1 at slow_cold: highest vrcp 0.865 V (window_hi
+  -34.7 mV, lo +44.5 mV). So slow_cold needs vrcp from 0.411 to 0.865 V, 454 mV, in a window
+  of 330 mV: no set point fits it. fast_hot, rel = -1: 0.775 to 1.181 V (hi -110.9 mV, lo
+  +275.0 mV), 406 mV in 570 mV: only a set point about 150 mV lower there fits.
+- Set point moved down by Nf alone (14.7u/0.82u for 2.8u/4.2u, the same area), sized for the
+  fast_hot top case: fast_hot rel = -1 hi +24.9 mV (lo +106.3); but the shift is uniform
+  (-101 mV at slow_cold): photoreceptor bench at slow_cold vout 0.508 V at 1 nA, Man's drain vll
+  at 0.044 V, A1_eff 26.6 (row 34); flicker slow_cold rel = 1 lo -185 mV, global ratio 0.749
+  (row 0.25), ripple 11.1 mV. Cause: the level X = vdda - vrcp falls from slow_cold (0.47 V) to
+  fast_hot (0.38 V) while the window's centre asks it to rise (0.42 to 0.54 V); a uniform shift
+  trades one corner for the other. Not kept.
+- Set point shaped over corners by a short Nf (45u/0.13u): the short nFET's V_GS spreads more
+  over process than the long one's (single-device operating points: 20u/0.13u 0.273 / 0.175 /
+  0.076 V at slow_cold / typ / fast_hot against 0.245 / 0.187 / 0.115 V for 2.8u/4.2u at
+  6.5 nA). Photoreceptor bench: vdda - vout 0.484 V at slow_cold (0.466 V before, -19 mV),
+  0.526 V at fast_hot; A1_eff 35.4 / 34.5 and every row of the bench met at slow_cold and
+  fast_hot. Flicker: fast_hot rel = -1 hi +17.3 mV (lo +115.0) - the fast_hot case won; but
+  typ rel = 1 lo -49.5 mV (a row that C4 met), slow_cold rel = 1 lo -99.9 mV (from -89.1),
+  global ratio 0.114, peak 93.7 mV. At fast_hot 100 pA, rel = 1, lo +125.8 mV (row met) but
+  vrcp reached 1.309 V, ripple 136.7 mV and global ratio 0.651 (no baseline run at 100 pA to
+  compare; not a row there). Cause: typ rel = 1 had 1.6 mV of room (lowest vrcp 0.502 V, run
+  without the change) and the short Nf moves typ by about -51 mV against -128 mV at fast_hot;
+  typ needs 0.502 to 1.039 V (hi -89 mV in run C4), 537 mV in 450 mV, so any shift at typ costs
+  one of its rows. Not kept; the pr_loop, pr_leak and mismatch rows were not run on it.
+- A1_eff lowered (C_ing 57u for 65u, 4.9 pF), an experiment: photoreceptor slow_cold A1_eff
+  28.5 (row 34), rise 70 us. Flicker slow_cold rel = 1 lo -65.8 mV (from -89.1), peak at vout
+  67.1 mV (from 96.5); rel = -1 hi -2.8 mV (from -34.7), lo +53.7 mV. The span falls from 454
+  to 399 mV (12 % for 19 % of A1_eff): the three terms do not all scale with A1_eff. The
+  antibump bench's polarity sweep, hand copy with a1 = 28.5 at slow_cold: delta at pm = 0.4
+  -14.75 / +21.25 mV (from -19.25 / +27 at 34, signoff sim antibump --corner slow_cold). To fit
+  330 mV at slow_cold the span must fall by a further 17 %, about A1_eff 23, with the set point
+  centred. Not kept (row pr_a1_eff).
+- The array's bottom at slow_cold (hand copy of the fa_ota bench, cm swept 0.3-0.9 V, every
+  vrcp at cm): the fa_ota holds (tail V_DS 243 mV at 0.50 V, 157 mV at 0.40 V, offset under
+  0.25 mV down to 0.35 V); the antibump's cascoded tail does not: its cascode has 50 mV of V_DS
+  at 0.55 V (ncs 255 mV, vcas shared with the receptors and the readout), and I_sum moves -1.1 %
+  at 0.50 V, -3.9 % at 0.45 V, -7.6 % at 0.40 V against 0.75 V (the plan's tail common-mode
+  budget is 0.3 % per 100 mV). Even without the cascode the bottom is the outer stack's V_GS
+  (about 0.27 V at 2 nA) over a sink at 4 U_T + 50 mV, about 0.42 V, against the 0.411 V that
+  vrcp reaches at slow_cold at A1_eff 34 (and the top would still be 35 mV short). No array change made
+  (the array is drawn; the rows' bounds stay).
+- What follows: at A1_eff 34 slow_cold (454 mV in 330) and typ (537 mV in 450) are out of
+  reach by any set point; fast_hot is reachable only with a set point that moves down at
+  fast_hot and not at typ or slow_cold
+  (X tracking vdda/2 + 0.125 V rather than vdda), which the level chain of four weak-inversion
+  drops does not give. The slow_cold and typ cases need a wider array window (an antibump with
+  a lower tail: a lower cascode bias of its own, or outer devices of lower V_GS) or a lower
+  release offset; for the lead (R28).
