@@ -341,7 +341,8 @@ the flicker helper's worktree (drawn array), unless a hand run is named. Window:
   67.1 mV (from 96.5); rel = -1 hi -2.8 mV (from -34.7), lo +53.7 mV. The span falls from 454
   to 399 mV (12 % for 19 % of A1_eff): the three terms do not all scale with A1_eff. The
   antibump bench's polarity sweep, hand copy with a1 = 28.5 at slow_cold: delta at pm = 0.4
-  -14.75 / +21.25 mV (from -19.25 / +27 at 34, signoff sim antibump --corner slow_cold). To fit
+  -14.75 / +21.25 mV (from -19.25 / +27 at 34, signoff sim antibump --corner slow_cold);
+  channel bench at slow_cold: peak 80.9 mV (116.7 mV in run C4; row 60), err = 0. To fit
   330 mV at slow_cold the span must fall by a further 17 %, about A1_eff 23, with the set point
   centred. Not kept (row pr_a1_eff).
 - The array's bottom at slow_cold (hand copy of the fa_ota bench, cm swept 0.3-0.9 V, every
