@@ -147,6 +147,32 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   V_GS is about -0.15 V): gain error -1.3 to +1.7 % over the corners, start-up within 150 us at
   slow_cold (row mirror_startup).
 
+- Row ab_delta_pm_neg (R30), three attempts (antibump helper). Figures from `signoff sim
+  signoff/specring.toml antibump` with the trial cell in place (out folders under
+  /tmp/h-antibump/, not kept); start: -19.25 mV at slow_cold, alpha 3.91 / 4.26 / 4.57.
+  Check of the lead's analysis: the sech^2 form with the fitted alpha and U_T/kappa gives the
+  deck's figure within 0.25 mV (-19.0 against -19.25), and alpha near 3.5-3.6 is needed. But with
+  the step fixed in mV (the deck's replica, like the receptor, does not follow the cell), a wider
+  bump makes delta worse, not better: the sech^2 form at alpha 3.9 gives -23.25 / -19.25 /
+  -16.25 mV for U_T/kappa of 24 / 29.7 / 40 mV (delta_x grows faster than the step).
+  (1) Middle fingers 0.37 um (w 1.11u): -19.75 mV at slow_cold, exactly the limit; alpha 3.57 /
+  4.07 / 4.52, ab_cm_share -0.245 / -0.012 / +0.193 %, offset sigma 1.11-1.13 mV, headroom 320 mV,
+  delta_neg -21 (typ) and -23.25 (fast_hot); array figures from the old layout. Every row holds,
+  but with no margin on this row and 2 % on ab_alpha at slow_cold (design alpha 4, the
+  architecture's Blocks table). Not adopted; spice/antibump.sp unchanged.
+  (2) Narrower bump by deeper weak inversion: outer 4 x 0.75u/2u, middle 3 fingers 0.43u/2u:
+  -19.75 at slow_cold, but alpha 5.29 and ab_cm_share +0.49 % at fast_hot (the 2 um fingers'
+  alpha climbs with temperature). Wider devices alone narrow the bump at most to 28.6 mV at
+  slow_cold (8x width) and cost the outer drains' headroom (297 mV at 2x, 246 mV at 8x, row 300).
+  (3) Corner-flat alpha from middle fingers as wide as an outer unit (2 x 0.5u): alpha 3.37 /
+  3.25 (slow_cold / fast_hot, both under 3.5), ab_cm_share +0.34 % at fast_hot; -19.75 at
+  slow_cold. With 0.55 um fingers alpha 3.77 (slow_cold) and -19.25 mV. Equal widths level alpha
+  over corners but put its highest value at slow_cold, where the row is tight.
+  Cause: in this cell the tolerated offset at slow_cold moves only with alpha (about 0.25 mV per
+  0.15 of alpha) and with kappa, which is already near its weak-inversion floor (U_T/kappa 28.6
+  against 29.7 mV); -19.75 mV needs alpha at or below about 3.6 at slow_cold. What follows: the
+  row needs a larger step at vrcp (A1_eff) or a rule with the measured sigma_delta; not this cell.
+
 ### Layout (fa_ab_array, layout/fa_ab_array.py)
 
 - The script took a multi-finger PCell's w as its finger width: the middle devices (w 1.2 um,
