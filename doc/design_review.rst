@@ -40,9 +40,9 @@ First round: the plan
     all-eight response was a quarter to a third of the single-sector one before any mismatch.
 :Built: cascoded tails, outer legs of three series units, self-cascoded followers; common-mode
     steps of 100 mV in the antibump deck and the array deck (extracted array); tau_vavg in the
-    fa_ota deck; a lower bound on the receptor's rise. The all-eight step at 20, 50 and 100 µs
-    rise: not built; it stands in signoff/pending.
-:Rows: ab_cm_share, array_cm_share, fa_tau_vavg, pr_rise, global_rejection, global_10nA
+    fa_ota deck; a lower bound on the receptor's rise; the mc deck's all-eight steps with 20, 50
+    and 100 µs edges (tr8) at typ on nominal devices.
+:Rows: ab_cm_share, array_cm_share, fa_tau_vavg, pr_rise, global_rejection, global_10nA, global_rise
 :Status: (run C4) partly: common-mode share ≤ 0.24 % (cell) and 0.23 % (extracted array), τ_vavg ≤
     1.05 µs, global_rejection 0.012 at worst over 50 samples; the rise-time variants are not
     built (pending: review-R3-rise).
@@ -53,8 +53,10 @@ First round: the plan
     16-cycle WAKE, and the mc deck on the FSM's timing.
 :Built: Mpk1-4 park vout at vss and Mcl clamps pd to it; WAKE of 16 cycles in rtl/cal_fsm.sv; mc
     and flicker release on the sequence's cycles; the photoreceptor deck prints vfb's error at the
-    rst_pr fall at 1 nA and 100 pA. The channel at 100 pA logging vfb at the rst_pr edge, and a run
-    with a longer WAKE: not built; they stand in signoff/pending.
+    rst_pr fall at 1 nA and 100 pA. The channel at 100 pA logging vfb at the rst_pr edge: not
+    built; it stands in signoff/pending. A run with a 32-cycle WAKE was made by hand, outside CI
+    (Design failures, Channel): at typ and 1 nA the code (125), the post-release baseline and
+    the settled baseline did not change; at fast_hot and 100 pA it did not mend the peak.
 :Rows: pr_wake_error, calibration_sequence
 :Status: (run C4) partly: the vfb error at the rst_pr fall is within 0.018 mV at 1 nA at every
     corner; at 100 pA and fast MOS the wake is 1.5-1.7 ms and the 100 pA stretch peak is missed
@@ -76,10 +78,11 @@ First round: the plan
     brighter background leaves the amplifier's pFET no room. Both edges need a case.
 :Built: mc prints global_ratio_neg (no row) and runs at 10 nA on nominal devices with its SAR;
     the channel runs at 100 pA; flicker runs the bottom case (100 pA, fast_hot) and the top case
-    (10 nA, slow_cold); the photoreceptor deck prints its window at 100 pA, 1 nA and 10 nA. The
-    calibrating channel at 10 nA: not built; it stands in signoff/pending.
+    (10 nA, slow_cold); the photoreceptor deck prints its window at 100 pA, 1 nA and 10 nA; the
+    calibrating channel (cal_fsm in the loop) runs at 10 nA at every corner.
 :Rows: single_sector_peak_100pA, peak_10nA, polarity_10nA, global_10nA, trim_10nA,
-    flicker_window_lo_100pA, flicker_window_hi_10nA
+    channel_peak_10nA, channel_done_10nA, channel_no_err_10nA, flicker_window_lo_100pA,
+    flicker_window_hi_10nA
 :Status: (run C4) partly: at 10 nA the analog core with its SAR meets peak (≥ 123 mV), polarity (≥
     0.91), global ratio (≤ 0.026) and trim range at every corner; the 100 pA stretch peak is
     missed at fast_hot; the top headroom case misses its vrcp window by 79 mV (pending); the
@@ -333,7 +336,9 @@ Second round: the plan's revision 2
     cases must carry it; the bench releases at crest and trough, then steps all sectors ±10 %.
 :Built: benches/flicker.sp: release at crest or trough (rel = ±1), +10 % and −10 % on all eight
     within τ_adapt, a one-sector step as reference; prints the global ratio and the lowest and
-    highest vrcp against the array's input window.
+    highest vrcp against the array's input window. Three attempts at the window rows (set point
+    moved, set point shaped over corners, A1_eff lowered) are recorded in Design failures,
+    Flicker headroom, and listed with the rows (out_of_reach).
 :Rows: flicker_global_ratio, flicker_window_lo, flicker_window_hi, flicker_window_lo_100pA,
     flicker_window_hi_10nA, flicker_ripple
 :Status: (run C4) partly: the global ratio under frozen flicker is 0.083 at worst; the bottom
@@ -356,7 +361,9 @@ Second round: the plan's revision 2
     kT/C and V_off terms taken off; the bump's systematic centre within 0.5 mV; mc prints pm_ratio
     and delta0..7; the antibump deck sweeps a sector's rest offset δ for both signs and prints
     where the polarity ratio of a ±10 % step falls to 0.4 (from the cell's I_outer(dV) on
-    transistors, A1_eff 34 and the log readout).
+    transistors, A1_eff 34 and the log readout). Three attempts on the cell for the negative
+    side (alpha lowered, a narrower bump, corner-flat alpha) are recorded in Design failures
+    (fa_ota, antibump, mirror) and listed with the row (out_of_reach).
 :Rows: ab_delta_pm_pos, ab_delta_pm_neg, pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
     fa_offset_sigma, polarity_symmetry, polarity_10nA
 :Status: (run C4) partly: the positive side meets the rule (27-32.5 mV); the negative side is −19.25
