@@ -11,10 +11,38 @@ xmfb y vfb pd vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * the overlaps and with inversion in long devices, so W = L = 2u.
 xmys y vbp vdda vdda sg13_lv_pmos w=1.5u l=2u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * Mys: 14 nA into y, above the brightest supported photocurrent (10 nA).
-xmpy vss pd y y sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpy m pd y y sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * Mpy: holds Mfb's drain at pd + V_SG(Mpy), 90-140 mV above vfb at 1 nA, near
 * where Mfb's source-side and drain-side gate currents cancel (R15); at 10 nA
-* of light still 80 mV above pd (fast_hot).
+* of light still 80 mV above pd (fast_hot). Its drain current (Mys's 14 nA
+* less what Mfb takes) runs through Mm to the wake clamp's comparator.
+
+* --- wake clamp (reset mode only) -----------------------------------------
+* At wake the amplifier raises vout far above the level at which Mfb carries
+* the photocurrent while pd is still low; Mfb then charges pd above its set
+* point, and only the photocurrent takes that charge back (0.17 V/ms at
+* 100 pA; design review R26). When Mfb takes more than 0.9 of Mys's current
+* (Mpy's share below Mcs's), c rises and Mk pulls vout down: vout stays near
+* the level at which Mfb and Mpy share Mys, and pd is not overcharged.
+xmm m m vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmm2 c m vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Mm, Mm2: 1:1 mirror of Mpy's current; long, as a short lv nFET at
+* V_GS = 0 conducts nA at fast_hot and would hide the threshold.
+xmcs cs vbp vdda vdda sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Mcs: a tenth of Mys (threshold 1.4 nA of Mpy's current): at 10 nA of light
+* Mpy keeps about 4 nA, so the clamp stays off at the brightest level;
+* 1.2 um2 for a few % of threshold spread.
+xmrs c rst_b cs vdda sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Mrs: the comparator's supply only in reset (rst_b low); in normal mode c
+* sits at vss and the clamp is off. Below Mcs, so that no node floats when
+* it is open.
+xccc c vss cap_cmim w=4u l=4u
+* C_c 24 fF: slows c, so that the clamp regulates vout instead of slamming
+* it to vss and kicking vbp through Mcs.
+xmk vout c vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Mk: the clamp, thick oxide: with c near vss it leaks fA and does not load
+* vout (an lv nFET there conducts at V_GS = 0 at fast_hot); with c at vdda
+* it sinks uA.
 
 * --- input level chain: Pin (pFET follower up), Nf (nFET follower down) ----
 xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5.48u
@@ -116,5 +144,6 @@ cws2 s2 vss 3f
 cwnb nbl vss 3f
 cwu u vss 1f
 cwvll vll vss 2f
+cwc c vss 1f
 * internal nets: 10-30 um each at 0.1 fF/um
 .ends photoreceptor

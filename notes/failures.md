@@ -66,6 +66,35 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   30 nA limit on vbp (level moved 40-60 mV, start 32 mV short at the rst_pr fall), C_inp removed
   (pd stranded at 1.16 V), s2 parked high (error halved at fast_hot, 1.05 nA in power-down). Open:
   vfb -0.7 / +0.6 / -93 mV at the rst_pr fall, within 0.1 mV after 0.84 / 0.85 / 1.9 ms.
+- 100 pA wake, cause in detail (hand runs of the photoreceptor deck's 100 pA wake, fast_hot): the
+  bias lines come up before the local mirror (nbl reaches its level only 40-50 us after en), so
+  the amplifier drives vout to vdda - 0.07 V while Mys's 14 nA still charges pd; vfb stays there
+  until pd is 0.2 V past its set point. The charge Mfb puts on pd and C_inp beyond the final state
+  (about 60-90 fC) leaves only through the photocurrent. Typ and slow_cold do not overshoot: there
+  vfb lags vout through the reset switch. A kick into nbl at en (ideal 100 nA for 4 us) made it
+  worse (-115 mV): with the sinks up first, Mn2 pulls s2 down and Mpi drives vout to the rail even
+  sooner. An ideal clamp of vout in reset showed the lever: vout <= pd + 0.15 V gave +0.4 mV, but
+  the equilibrium vout - pd spans -0.03 V (fast_hot, 100 pA) to +0.24 V (slow_cold, 10 nA), so no
+  fixed threshold on pd holds all levels; vout <= y + 0.1 V (y collapses onto pd when Mfb takes
+  all of Mys) gave -0.34 mV, and no single device has the 30 mV/decade such a clamp needs.
+- Wake clamp as a comparator on Mpy's current (Mpy's drain through a 1:1 mirror against a tenth of
+  Mys, live only in reset): with 0.15u/2u nFET mirror units it did nothing at fast_hot (-91 mV):
+  a short lv nFET at V_GS = 0 conducts nA there and hid the threshold; fix: 0.15u/10u units. The
+  clamp as an lv nFET stack on vout (4 x 0.15u/0.13u, as Mpk) slammed vout to vss, and the solver
+  stalled (on vbp at fast_hot, at 1 nA; at slow_cold in the tau run with a floating node between
+  Mrs and Mcs); 4 x 0.15u/1u with 20 fF on c ran, +0.32 mV at fast_hot, but its leakage at
+  V_GS = 0 loaded vout: A1_eff 34.04 at fast_hot (row at 34). Throttling Mpi instead (an nFET
+  follower lifting s2) gave only -25 mV at fast_hot (hand runs). Fix: the clamp as one thick-oxide
+  nFET (Mk, fA of leakage with c at vss), Mrs below Mcs, 24 fF on c. photoreceptor bench
+  (signoff sim, ibg=1e-9; typ / slow_cold / fast_hot): vfb_err_100p_mv +0.53 / +0.64 / +0.12
+  (was -0.68 / +0.63 / -92.9), every row met, A1_eff 35.37 / 35.42 / 34.41, power-down share
+  0.078 / 0.014 / 0.550 nA (was 0.535 at fast_hot); pr_loop rows met (reset PM at 100 pA 84.0 /
+  85.4 / 83.2 deg); pr_leak: offset and dc spread met, V_off sigma 0.92 / 1.04 / 0.70 mV (was
+  0.84 / 1.19 / 0.66 in a run of the previous netlist; slow_cold still open, below). Channel,
+  fast_hot, ibg=1e-10: peak_mv 118.8 (was 6.0 in run C4), code 134, done in 1.258 ms, settle
+  error 1.6 mV. pd bench, fast_hot: 34.68 nA for the channel in power-down (34.56 before).
+  Still open: typ and slow_cold at 100 pA are 0.5-0.6 mV from final at the rst_pr
+  fall (the tail C_inp/gm_fb, about 0.2 ms at 100 pA); the pr_wake_error row (1 nA) is met.
 - Open: V_off spread over 20 samples is 0.84 mV at typ (row) but 1.19 mV at slow_cold (the plan's
   budget is 1 mV at every corner). Cause: the absolute width spread (4 nm) of Msw's and Man's
   overlaps, about 0.16 fA at slow_cold, over the 0.24 pS of conductance there. Levers: Ma and C_fb
