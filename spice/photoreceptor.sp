@@ -22,8 +22,9 @@ xmpy m pd y y sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * the photocurrent while pd is still low; Mfb then charges pd above its set
 * point, and only the photocurrent takes that charge back (0.17 V/ms at
 * 100 pA; design review R26). When Mfb takes more than 0.9 of Mys's current
-* (Mpy's share below Mcs's), c rises and Mk pulls vout down: vout stays near
-* the level at which Mfb and Mpy share Mys, and pd is not overcharged.
+* (Mpy's share below Mcs's), c rises, d falls and Mk pulls vout down: vout
+* stays near the level at which Mfb and Mpy share Mys, and pd is not
+* overcharged.
 xmm m m vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmm2 c m vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Mm, Mm2: 1:1 mirror of Mpy's current; long, as a short lv nFET at
@@ -34,15 +35,26 @@ xmcs cs vbp vdda vdda sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1
 * 1.2 um2 for a few % of threshold spread.
 xmrs c rst_b cs vdda sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * Mrs: the comparator's supply only in reset (rst_b low); in normal mode c
-* sits at vss and the clamp is off. Below Mcs, so that no node floats when
-* it is open.
+* sits at vss, d at vdda and the clamp is off. Below Mcs, so that no node
+* floats when it is open.
 xccc c vss cap_cmim w=4u l=4u
 * C_c 24 fF: slows c, so that the clamp regulates vout instead of slamming
 * it to vss and kicking vbp through Mcs.
-xmk vout c vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* Mk: the clamp, thick oxide: with c near vss it leaks fA and does not load
-* vout (an lv nFET there conducts at V_GS = 0 at fast_hot); with c at vdda
-* it sinks uA.
+xmip d c pe vdda sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmin d c vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Mip, Min: inverter c -> d for the pFET clamp; long, so that its through
+* current stays small while c crosses in reset. In normal mode Min at V_GS = 0 leaks about 1 nA
+* (fast_hot) from vdda while Mip holds d at the rail.
+xmie pe en_b vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Mie: the inverter's supply, cut in power-down so that Min's leak draws
+* nothing there; d then falls to vss on Min's leak and Mk meets the parked
+* vout.
+xmk vss d vout vdda sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Mk: the clamp, an lv pFET off with its gate at vdda: V_SG = vout - vdda
+* (about -0.4 V) holds its leak below a pA, the same in reset and in normal
+* mode, so it neither loads vout nor steps it at release (an lv nFET at
+* V_GS = 0 conducts nA at fast_hot). Weak and long, so that the slow_cold
+* wake does not slam vout and stall the solver.
 
 * --- input level chain: Pin (pFET follower up), Nf (nFET follower down) ----
 xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5.48u
@@ -145,5 +157,6 @@ cwnb nbl vss 3f
 cwu u vss 1f
 cwvll vll vss 2f
 cwc c vss 1f
+cwd d vss 1f
 * internal nets: 10-30 um each at 0.1 fF/um
 .ends photoreceptor

@@ -95,6 +95,26 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   error 1.6 mV. pd bench, fast_hot: 34.68 nA for the channel in power-down (34.56 before).
   Still open: typ and slow_cold at 100 pA are 0.5-0.6 mV from final at the rst_pr
   fall (the tail C_inp/gm_fb, about 0.2 ms at 100 pA); the pr_wake_error row (1 nA) is met.
+- Wake clamp on lv devices only (the specification's device list has no thick oxide): the hv Mk
+  out. An lv nFET clamp in series with an nFET switch on rst (2 x 0.15u/2u): A1_eff 10.4 at
+  fast_hot, 100 pA overshoot 39 %, power-down share 2.77 nA (photoreceptor bench, fast_hot).
+  Cause: such a stack leaks 1.3 nA at V_GS = 0 (channel current; 2.8 nA for one 0.15u/2u, hand
+  DC run at fast_hot), and its leak in reset (c 10 mV above vss) differs from that in normal
+  mode, so the amplifier's load changes at release and vout stepped 0.24 V; the rst gate drew
+  2.3 nA in power-down. Fix: Mk as an lv pFET (source vout, body vdda) off with its gate at
+  vdda (0.3-0.7 pA, 0.5-1 pS at fast_hot, hand DC run), driven by an inverter on c (Mip, Min)
+  whose supply Mie cuts in power-down. Mk 0.3u/0.5u stalled the slow_cold levels run
+  ("timestep too small" on vbp at 24.6 us); 0.15u/2u ran. photoreceptor bench (ibg=1e-9; typ /
+  slow_cold / fast_hot): vfb_err_100p_mv -0.66 / +0.65 / +0.32, A1_eff 35.37 / 35.42 / 34.42,
+  power-down share 0.079 / 0.014 / 0.582 nA, every row of that bench met; pr_loop rows met (reset PM at
+  100 pA 84.0 / 85.4 / 83.2 deg); pd bench, fast_hot: 34.93 nA; channel, fast_hot,
+  ibg=1e-10: peak_mv 118.8, code 134, done 1.258 ms, settle error 1.6 mV. pr_leak (20 samples):
+  V_off sigma 1.04 / 1.06 / 0.82 mV, dc spread 2.95 / 2.98 / 2.95 mV. The typ sigma is over
+  the row, but not from the clamp: with the clamp's devices last in the subcircuit, so that
+  every other device gets the same mismatch draws, pr_leak at typ gives 0.947 mV with the lv
+  clamp and 0.948 mV with the hv one (dc spread 2.426 both); the hv netlist as committed gave
+  0.924. 20 samples fix a sigma only to about 16 %. Still open: typ at 100 pA is -0.66 mV
+  (+0.53 with the hv clamp, -0.68 without one; not looked into), and the V_off spread below.
 - Open: V_off spread over 20 samples is 0.84 mV at typ (row) but 1.19 mV at slow_cold (the plan's
   budget is 1 mV at every corner). Cause: the absolute width spread (4 nm) of Msw's and Man's
   overlaps, about 0.16 fA at slow_cold, over the 0.24 pS of conductance there. Levers: Ma and C_fb
