@@ -314,7 +314,11 @@ Second round: the plan's revision 2
     rst_pr fall: ≤ 0.1 mV at 1 nA at every corner, stated at 100 pA, ζ near 0.7 at 1 nA, WAKE up
     to 32 cycles if needed.
 :Built: the photoreceptor deck prints vfb's error at the rst_pr fall (18 cycles after en) at 1 nA,
-    and at 100 pA with its wake time; C_inp damps the loop; WAKE stays at 16 cycles.
+    and at 100 pA with its wake time; C_inp damps the loop; WAKE stays at 16 cycles (a 32-cycle
+    WAKE did not mend the 100 pA wake at fast_hot, Design failures, Channel). A wake clamp in
+    reset (lv devices only): when Mfb takes more than 0.9 of Mys's current, a pFET pulls vout
+    down, so pd is not charged past its set point at wake (at fast_hot the bias lines come up
+    before the receptor's local mirror and drove vout near vdda).
 :Rows: pr_wake_error, pr_loop_pm_reset, pr_loop_pm_reset_100pA, calibration_sequence
 :Status: (run C4) met: vfb error at the rst_pr fall within 0.018 mV at 1 nA at every corner, printed
     at 100 pA; WAKE 16 cycles.
