@@ -325,6 +325,13 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   125, peak 125.6 mV, baseline_post 0.15 mV, the settled baseline 0.6777 V, as with WAKE 16
   (code 125, 0.145 mV, 0.6777 V): a longer WAKE leaves code and offsets unchanged (R4). Not
   adopted: the fix has to be the receptor's wake.
+- With the receptor's wake clamp, mismatch sample 4 of the mc deck at typ stopped in the supply
+  ramp ("timestep too small" on ibias at 6.93 us, vdda at 0.42 V; CI run on commit 5cf8191,
+  stopped early for it): the clamp's devices move the kit's mismatch draws, and the ramp, with
+  every block in weak inversion, is where Newton had stalled before. The same deck with a
+  bench-only train of time points every 0.5 us through the ramp runs to its end (hand run of
+  that sample's stimulus transient). Fix: the train in benches/startup.sp, beside the bias
+  start-up's.
 
 ## strongarm (second round, lead)
 
