@@ -345,7 +345,7 @@ Second round: the plan's revision 2
     within τ_adapt, a one-sector step as reference; prints the global ratio and the lowest and
     highest vrcp against the array's input window. Three attempts at the window rows (set point
     moved, set point shaped over corners, A1_eff lowered) are recorded in Design failures,
-    Flicker headroom, and listed with the rows (out_of_reach).
+    Flicker headroom.
 :Rows: flicker_global_ratio, flicker_window_lo, flicker_window_hi, flicker_window_lo_100pA,
     flicker_window_hi_10nA, flicker_ripple
 :Status: (run C4) partly: the global ratio under frozen flicker is 0.083 at worst; the bottom
@@ -370,7 +370,7 @@ Second round: the plan's revision 2
     where the polarity ratio of a ±10 % step falls to 0.4 (from the cell's I_outer(dV) on
     transistors, A1_eff 34 and the log readout). Three attempts on the cell for the negative
     side (alpha lowered, a narrower bump, corner-flat alpha) are recorded in Design failures
-    (fa_ota, antibump, mirror) and listed with the row (out_of_reach).
+    (fa_ota, antibump, mirror).
 :Rows: ab_delta_pm_pos, ab_delta_pm_neg, pr_a1_eff, pr_dc_spread, pr_leak_offset_sigma, ab_centre, ab_offset_sigma,
     fa_offset_sigma, polarity_symmetry, polarity_10nA
 :Status: (run C4) partly: the positive side meets the rule (27-32.5 mV); the negative side is −19.25
