@@ -43,9 +43,9 @@ First round: the plan
     fa_ota deck; a lower bound on the receptor's rise; the mc deck's all-eight steps with 20, 50
     and 100 µs edges (tr8) at typ on nominal devices.
 :Rows: ab_cm_share, array_cm_share, fa_tau_vavg, pr_rise, global_rejection, global_10nA, global_rise
-:Status: (run C4) partly: common-mode share ≤ 0.24 % (cell) and 0.23 % (extracted array), τ_vavg ≤
-    1.05 µs, global_rejection 0.012 at worst over 50 samples; the rise-time variants are not
-    built (pending: review-R3-rise).
+:Status: (run C6) met: common-mode share ≤ 0.24 % (cell) and 0.23 % (extracted array, run C4),
+    global_rejection 0.012 at worst over 50 samples; with 20, 50 and 100 µs edges the global
+    ratio is 0.0065, 0.0061 and 0.0055 at typ (global_rise).
 
 :R4: *Wake-up with pd parked high.* Only the photocurrent brings a high pd down (hundreds of µs at
     1 nA, ms at 100 pA), and a vfb error left at the rst_pr fall reaches vout times A1 for
@@ -58,10 +58,9 @@ First round: the plan
     (Design failures, Channel): at typ and 1 nA the code (125), the post-release baseline and
     the settled baseline did not change; at fast_hot and 100 pA it did not mend the peak.
 :Rows: pr_wake_error, calibration_sequence
-:Status: (run C4) partly: the vfb error at the rst_pr fall is within 0.018 mV at 1 nA at every
-    corner; at 100 pA and fast MOS the wake is 1.5-1.7 ms and the 100 pA stretch peak is missed
-    at fast_hot (pending: stretch-100pA); the channel at 100 pA logging vfb and a longer WAKE
-    are not built (pending: review-R4-100pA).
+:Status: (run C6) partly: the vfb error at the rst_pr fall is within 0.0004 mV at 1 nA at every
+    corner; with the wake clamp the 100 pA stretch peak is met at every corner (127.1 / 71.3 /
+    118.8 mV); the channel at 100 pA logging vfb is not built (pending: review-R4-100pA).
 
 :R5: *Last decision, release and done on one edge.* A one-LSB change and the readout's release
     charge (about 3 mV on C_fb2) landed after done, untrimmed. Needed: HOLD and RELEASE states, a
@@ -83,10 +82,10 @@ First round: the plan
 :Rows: single_sector_peak_100pA, peak_10nA, polarity_10nA, global_10nA, trim_10nA,
     channel_peak_10nA, channel_done_10nA, channel_no_err_10nA, flicker_window_lo_100pA,
     flicker_window_hi_10nA
-:Status: (run C4) partly: at 10 nA the analog core with its SAR meets peak (≥ 123 mV), polarity (≥
-    0.91), global ratio (≤ 0.026) and trim range at every corner; the 100 pA stretch peak is
-    missed at fast_hot; the top headroom case misses its vrcp window by 79 mV (pending); the
-    calibrating channel at 10 nA is not run (pending: review-R6-10nA-channel).
+:Status: (run C6) partly: the calibrating channel at 10 nA peaks at 147.8 / 134.3 / 166.9 mV with
+    err 0 and done at every corner; the analog core with its SAR at 10 nA meets its rows (run
+    C4); the 100 pA stretch peak is met at every corner; the top headroom case misses its vrcp
+    window by 78.9 mV (pending).
 
 :R7: *100 Hz flicker.* Lamp flicker, which the source paper's discussion names, passes at full
     gain: ±60-90 mV at vrcp takes the signal's headroom, and a release at a random phase freezes
@@ -131,8 +130,9 @@ First round: the plan
     sign-off, and what is over it stands in signoff/pending (a wall-time row failed with the
     machine's load, not the design: 21-24 minutes a channel run with eight benches on eight
     cores, under 20 in run C4)
-:Status: (run C4) met: 152 CPU-minutes in all (≤ 180) and the longest mc sample 1.94
-    CPU-minutes (≤ 2) in run C4; run C3 had 2.01 CPU-minutes for its longest sample.
+:Status: (run C6) over, printed: longest run 24.3 minutes, longest mc sample 6.42 minutes, 516.8
+    minutes of run wall time in all, with the machine loaded and slower than in run C4, which
+    met all three (152 minutes, 1.94 a sample); listed in signoff/pending (review-R10-run-time).
 
 :R11: *Gate leakage on floating nodes.* vfb and vfb2 float while thin-oxide gates on them leak;
     at fast_hot tens of fA through the adaptive element move vout − vfb by 0.1-0.5 V and shorten
@@ -323,8 +323,10 @@ Second round: the plan's revision 2
     down, so pd is not charged past its set point at wake (at fast_hot the bias lines come up
     before the receptor's local mirror and drove vout near vdda).
 :Rows: pr_wake_error, pr_loop_pm_reset, pr_loop_pm_reset_100pA, calibration_sequence
-:Status: (run C4) met: vfb error at the rst_pr fall within 0.018 mV at 1 nA at every corner, printed
-    at 100 pA; WAKE 16 cycles.
+:Status: (run C6) met: vfb error at the rst_pr fall within 0.0004 mV at 1 nA at every corner;
+    at 100 pA (photoreceptor deck, hand runs with the clamp) -0.66 / +0.65 / +0.32 mV at typ /
+    slow_cold / fast_hot (fast_hot -92.9 mV before the clamp); WAKE 16 cycles. The clamp's
+    deck stops at the crossing ss_cold_hiv (pending: crossing-photoreceptor-ss_cold_hiv).
 
 :R27: *A broken centroid shows in no simulation.* The kit's mismatch has no position term and the
     extraction gives capacitance only, so the layout fault moves no simulated figure. A command
