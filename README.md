@@ -78,8 +78,8 @@ flicker_window_lo −89.1 mV (slow_cold), flicker_window_hi −110.7 mV (fast_ho
 flicker_window_hi_10nA −78.9 mV, ab_delta_pm_neg −19.25 mV (slow_cold),
 pr_leak_offset_sigma 1.04 mV (typ, 20 samples).
 
-The paragraphs and the project table below are run C4's (commit 420a00a), before
-the wake clamp, the 10 nA channel rows and the rise-time case.
+The paragraphs and the project table below are from earlier runs (C3, C4), as each
+says, before the wake clamp, the 10 nA channel rows and the rise-time case.
 
 Offsets before and after trim (50 samples, typ, run C3): the sectors' rest
 offsets vrcp_k − vavg have σ 2.33 mV (row mc_delta_sigma, at most 4); the trimmed
@@ -91,7 +91,7 @@ mV (settle_error, at most 5), and cal_fsm's stdcell netlist on transistors
 reaches the same code and done time from the same comparator decisions
 (fsm_matches_rtl) at every corner.
 
-Project rows (same run; worst over the three corners unless a corner is named):
+Project rows (run C3; worst over the three corners unless a corner is named):
 
 | block | rows and worst figures | status |
 |---|---|---|
