@@ -43,8 +43,8 @@ xccc c vss cap_cmim w=4u l=4u
 xmip d c pe vdda sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmin d c vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Mip, Min: inverter c -> d for the pFET clamp; long, so that its through
-* current stays small while c crosses in reset. In normal mode Min at V_GS = 0 leaks about 1 nA
-* (fast_hot) from vdda while Mip holds d at the rail.
+* current stays small while c crosses in reset. In normal mode Min at
+* V_GS = 0 leaks about 1 nA (fast_hot) from vdda while Mip holds d at the rail.
 xmie pe en_b vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Mie: the inverter's supply, cut in power-down so that Min's leak draws
 * nothing there; d then falls to vss on Min's leak and Mk meets the parked
