@@ -24,8 +24,11 @@ xfsm clk_i rst_n en cmp rst_pr rst_ro clk_cmp code0 code1 code2 code3 code4 code
 + code6 code7 done err vddd 0 cal_fsm
 .include spice/specring.sp
 * The stdcell netlist stalls gear at clock edges without cshunt (1 fF a node,
-* far below any node's own); reltol 1e-4: at 1e-3 the cycle counter raced.
-.option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
+* far below any node's own); reltol 1e-4: at 1e-3 the cycle counter raced, and
+* with the clock input buffered it stopped ("timestep too small" on the clock
+* input) at 0.76 ms. KLU: the same figures
+* as the default sparse solver at typ, 10 ns edges, in 22 % less time.
+.option klu reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
 save v(vddd) v(done) v(err) v(rst_pr) v(rst_ro) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -113,8 +113,9 @@ cout vout 0 1p
 
 .include spice/specring.sp
 * 1 fF from every node (far below any node's own) and abstol 1e-14: without them
-* Newton stalls in the bias block's start-up after en ("timestep too small" on ibias)
-.option cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
+* Newton stalls in the bias block's start-up after en ("timestep too small" on ibias).
+* KLU: the same figures as the default sparse solver on sample 1, in 9 % less time
+.option klu cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
 
 .control
 * the same times as the .param lines above
@@ -238,6 +239,7 @@ alterparam stim = 0
 alterparam en0 = 1
 alterparam ramp0 = 1
 alterparam tsu = 1
+alterparam tsr = 1
 alterparam trpr = 10e-6
 let ts = 10e-6 + 4*tcyc
 let tck = ts + tcyc
@@ -261,8 +263,9 @@ repeat 8
   let k = k + 1
 end
 let trun = trro + 0.3e-3
-* steps of at most 2 us (at 20 us Newton stalled at a clk_cmp edge in sample 2)
-tran 1u $&trun 0 2u
+* steps of at most 20 us, with the bench-only time points before each clk_cmp
+* rise (vpts); without those points Newton stalled at a clk_cmp edge in sample 2
+tran 1u $&trun 0 20u
 let code = 128
 let bit = 128
 * the logic levels: vddd = vdd in every corner's header, and vdda is at vdd here

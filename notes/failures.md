@@ -404,6 +404,20 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   each evaluation cycle ends to read cmp and give the code lines their next values at that
   cycle's end, the readout's release at the trimmed code in the same run: 1.4 minutes a sample.
   With 20 us steps that run stopped on ibias at a clk_cmp edge (sample 2); steps of 2 us.
+- Run time over the plan's budget in run C6 (516.8 minutes of run wall time, mc samples up to
+  6.4 minutes; R10). Where an mc sample's time went (sample 1 at typ, hand run of its run
+  folder, time points written out): 3290 points in the stimulus run, 1714 of them in its first
+  0.5 ms: 557 in the 20 us supply ramp and 1060 in the 80 us after en, where the forced time
+  points of benches/startup.sp (breakpoints every 0.25 and 0.5 us) cost 5-7 points each; the
+  SAR run, started at full supply, still ran the ramp's train (509 points) and took steps of
+  2 us at most (950 more). Fix: breakpoints every 1 us in the ramp and 2 us after en, the ramp's
+  train moved out of the SAR run, that run's steps 20 us at most (its time points before each
+  clk_cmp rise stay) and the KLU solver in the mc, fsm, pd, no-bias and channel decks: 3650 points
+  a sample instead of 5522. Hand runs of run C6's folders for samples 2, 3 and 5-8 at typ and
+  the three 10 nA corners: every figure within 1.3 % (global_ratio), 0.3 % (pm_ratio) and
+  0.06 mV (baseline_post) of C6's, the same codes, no stop. Tried and left: reltol 1e-3 (the mc deck stopped in
+  the ramp, "timestep too small" on ibias at 0.12 ms; the fsm deck at 0.76 ms on the clock input),
+  50 us steps in the stimulus run (4 % on global_ratio for 6 % fewer points).
 
 ### Flicker headroom (R28; rows flicker_window_lo, flicker_window_hi, flicker_window_hi_10nA)
 
