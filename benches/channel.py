@@ -59,8 +59,10 @@ WINDOW_V = 5e-3    # the specification's 5 mV
 # branches in the transients, 1e-17 in the operating point, whose floating
 # feedback nodes balance femtoampere currents through picosiemens (1e-14 would
 # leave millivolts of error on them). itl1 and itl6 at 1000: the whole
-# channel's operating point failed at slow_cold with the defaults.
-OPTIONS = ".option reltol=1e-4 cshunt=1e-15"
+# channel's operating point failed at slow_cold with the defaults. KLU: the
+# same figures as the default sparse solver on the mc and fsm decks, in 9 and
+# 22 % less time.
+OPTIONS = ".option klu reltol=1e-4 cshunt=1e-15"
 
 
 def deck(rdir, root, header, netlist, name, body, params="", options="", edit=None):

@@ -9,7 +9,8 @@ specring no-bias bench: the channel with ibias = 0
 .include benches/channel_circuit.sp
 .model fsm_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 .include spice/specring.sp
-.option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
+* solver settings as in benches/channel.py (KLU for speed)
+.option klu reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
 save v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

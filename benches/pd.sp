@@ -40,8 +40,9 @@ xdut vdda 0 vddd ibias clk en rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 cout vout 0 1p
 
 .include spice/specring.sp
-* The stdcell FSM stalls gear at clock edges without cshunt (see benches/channel.py).
-.option reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
+* The stdcell FSM stalls gear at clock edges without cshunt; KLU for speed (see
+* benches/channel.py).
+.option klu reltol=1e-4 abstol=1e-14 cshunt=1e-15 itl1=1000 itl6=1000
 
 .control
 save i(vdda) i(vddd) i(vhost)

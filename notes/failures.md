@@ -415,9 +415,10 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   clk_cmp rise stay) and the KLU solver in the mc, fsm, pd, no-bias and channel decks: 3650 points
   a sample instead of 5522. Hand runs of run C6's folders for samples 2, 3 and 5-8 at typ and
   the three 10 nA corners: every figure within 1.3 % (global_ratio), 0.3 % (pm_ratio) and
-  0.06 mV (baseline_post) of C6's, the same codes, no stop. Tried and left: reltol 1e-3 (the mc deck stopped in
-  the ramp, "timestep too small" on ibias at 0.12 ms; the fsm deck at 0.76 ms on the clock input),
-  50 us steps in the stimulus run (4 % on global_ratio for 6 % fewer points).
+  0.06 mV (baseline_post) of C6's, the same codes, no stop. Tried and left: reltol 1e-3 (the mc
+  deck stopped in the bias start-up, "timestep too small" on ibias at 0.125 ms; the fsm deck at
+  0.76 ms on the clock input), 50 us steps in the stimulus run (4 % on global_ratio for 6 %
+  fewer points).
 
 ### Flicker headroom (R28; rows flicker_window_lo, flicker_window_hi, flicker_window_hi_10nA)
 
