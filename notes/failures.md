@@ -463,3 +463,40 @@ the flicker helper's worktree (drawn array), unless a hand run is named. Window:
   drops does not give. The slow_cold and typ cases need a wider array window (an antibump with
   a lower tail: a lower cascode bias of its own, or outer devices of lower V_GS) or a lower
   release offset; for the lead (R28).
+
+### Trim code over flicker release phases (R7; row flicker_code_spread)
+
+benches/flicker_trim.sp: 100 Hz, 10 % flicker on every sector, nominal devices, 1 nA, the SAR
+as the mc deck's second run drives it, four release phases (0, 90, 180, 270 degrees) in one
+run. Bench runs are `signoff sim signoff/specring.toml flicker_trim --corner C --at
+ibg=1e-9 --samples 0 -j 1` in the r7 helper's worktree on 2026-12-23; hand runs are copies
+of such a run's deck in /tmp.
+
+- First form: the whole wake-up from power-down (uic, supply ramp, en at 0.1 ms, rst_pr
+  after 18 cycles), each phase's transient run 2 us past the last decision. Bench run at
+  typ: code 124 at all four phases, but every phase's transient stopped at the code lines'
+  last edge ("timestep too small" on xdut.xdac.cb1 at 1.19865 ms), which voids the run; 10
+  minutes of ngspice for the four phases, 3250 time points a phase, 2120 of them before the
+  first decision (ramp, bias start-up, WAKE). Cause: the last code edge lies past the last
+  decision and is not needed, but the DAC's switching at that edge stalls Newton. Fix: the run
+  ends 0.5 us after the last decision is read; and, for the cost, the run starts from the
+  operating point, active with both resets closed at 8'h80 (where WAKE leaves the core, as the
+  mc deck's SAR run starts), rst_pr falling after a lead of 4 cycles.
+- From the operating point (hand run, phases 0 and 90, typ): code 125 at both, 2 minutes a
+  phase, 2010 time points, 550 of them in the 4-cycle lead: startup.sp's supply-ramp train
+  (a point every 0.25 us to 20 us) forces about 480, though the supplies do not ramp here.
+  Fix: the deck moves that train past the run's end (alter of vramp after each reset): 70
+  points in the lead, 87 s a phase (hand run). The code differs by one LSB from the uic form
+  (124): a different start, not a different phase; the calibrating channel trims to 125 at typ.
+- reltol 1e-3 in the deck, to halve the cost (hand run, phases 0 and 90, typ): code 124 at
+  both against 125 at reltol 1e-4, 51 s a phase against 124 s. The last decision sits within
+  that error of a code boundary (vout - vref -0.13 mV at the last trial, an LSB about 0.6 mV at
+  vout in reset, hand run with the comparator input printed), so the bench keeps the
+  project's reltol 1e-4. Not kept.
+- Code-line edges of 1 us instead of 5 ns (hand run, phase 0, typ): code 125, 2103 time points
+  against 2010: the edges do not set the cost (the comparator's evaluations do, about 190
+  points a bit). Not kept.
+- Result at typ (bench run): code 125 at 0, 90, 180 and 270 degrees, code_spread_lsb 0 (row
+  at most 2), 6.4 minutes of ngspice for the run. Hand run with the comparator input printed
+  (phases 0 and 180): vout - vref at the last trial -0.133 and -0.168 mV while vavg moves +28
+  and -29 mV over the SAR: the flicker's common mode reaches the comparator as 0.06 LSB.
