@@ -91,11 +91,15 @@ First round: the plan
     gain: ±60-90 mV at vrcp takes the signal's headroom, and a release at a random phase freezes
     an offset. Budget: ≤ 5 mV p-p at vout after done, no clipping, ≤ 2 LSB over release phases.
 :Built: benches/flicker.sp: 10 % flicker on every sector, release at the crest or trough, ripple
-    over one period, on the analog core with the DAC at 8'h80. The code spread over release
-    phases, and the model's flicker record: not built; they stand in signoff/pending.
-:Rows: flicker_ripple, flicker_window_lo, flicker_window_hi
+    over one period, on the analog core with the DAC at 8'h80. benches/flicker_trim.sp: the
+    same flicker, rst_pr released at 0, 90, 180 and 270 degrees of it from the core's operating
+    point at the end of WAKE, then SETTLE and the SAR as cal_fsm times it; the code at each
+    phase, and its spread (benches/code_spread.py, tested by tests/test_code_spread.py). The
+    model's flicker record: not built (signoff/pending).
+:Rows: flicker_ripple, flicker_window_lo, flicker_window_hi, flicker_code_spread (typ, 1 nA)
 :Status: (run C4) partly: ripple 0.90 mV at typ (≤ 5); the vrcp window rows at 1 nA are unmet
-    (pending); the code spread over release phases is not built (pending: review-R7-phases).
+    (pending). The code spread (bench runs of 2026-12-23, not yet a CI run): the same code at
+    all four phases, 125 / 113 / 134 at typ / slow_cold / fast_hot, 0 LSB (≤ 2); CI runs typ.
 
 :R8: *A saturated trim still reports done.* With ibias missing, a stuck comparator or a scene out
     of range the SAR ends at a rail and done rises with vout taken as valid. err must rise at

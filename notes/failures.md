@@ -496,7 +496,8 @@ of such a run's deck in /tmp.
 - Code-line edges of 1 us instead of 5 ns (hand run, phase 0, typ): code 125, 2103 time points
   against 2010: the edges do not set the cost (the comparator's evaluations do, about 190
   points a bit). Not kept.
-- Result at typ (bench run): code 125 at 0, 90, 180 and 270 degrees, code_spread_lsb 0 (row
-  at most 2), 6.4 minutes of ngspice for the run. Hand run with the comparator input printed
+- Result (bench runs): code 125 at 0, 90, 180 and 270 degrees at typ, 113 at slow_cold, 134
+  at fast_hot: code_spread_lsb 0 at each (row at most 2); 6.4, 5.8 and 7.3 minutes of ngspice
+  for the runs. The row runs at typ only (run time); the other corners are outside CI. Hand run with the comparator input printed
   (phases 0 and 180): vout - vref at the last trial -0.133 and -0.168 mV while vavg moves +28
   and -29 mV over the SAR: the flicker's common mode reaches the comparator as 0.06 LSB.
