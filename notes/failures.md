@@ -498,6 +498,9 @@ of such a run's deck in /tmp.
   points a bit). Not kept.
 - Result (bench runs): code 125 at 0, 90, 180 and 270 degrees at typ, 113 at slow_cold, 134
   at fast_hot: code_spread_lsb 0 at each (row at most 2); 6.4, 5.8 and 7.3 minutes of ngspice
-  for the runs. The row runs at typ only (run time); the other corners are outside CI. Hand run with the comparator input printed
+  for the runs. The row runs at typ only (run time); the other corners are outside CI.
+  Two mismatch samples at typ (`--samples 2 -j 2`, 2026-12-23): codes 128 and 73 at all four
+  phases, spread 0 in both; the sector offsets do not turn the flicker's common mode into a
+  code step there. Hand run with the comparator input printed
   (phases 0 and 180): vout - vref at the last trial -0.133 and -0.168 mV while vavg moves +28
   and -29 mV over the SAR: the flicker's common mode reaches the comparator as 0.06 LSB.
