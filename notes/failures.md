@@ -119,6 +119,30 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   budget is 1 mV at every corner). Cause: the absolute width spread (4 nm) of Msw's and Man's
   overlaps, about 0.16 fA at slow_cold, over the 0.24 pS of conductance there. Levers: Ma and C_fb
   about 40 % larger (same tau), or a wider Man at half the voltage.
+- V_off spread, attempt 1 (helper leak; pr_leak row pr_leak_offset_sigma). Cause found first by
+  hand runs of the pr_leak deck at typ (seeds 1-30, mismatch on one group at a time): sigma 0.49 mV
+  from the Msw stand-in, 0.48 from the Man stand-in, 0.41 from the receptor's own Mfb (its V_T
+  lifts vfb over pd, and the Mfb stand-in, with its own draw, sees that V_GS), 0.13 Mfb stand-in,
+  0.09 Ma; the vll generator 0.17, the level chain 0.21. g at typ is 1.13 pS, of which Ma is only
+  about 0.5 (Man's channel and the overlaps the rest), so Ma 40 % larger alone gave g x1.18 and
+  0.846 mV (hand run). Tried: Ma 1.93u/1.93u (g x1.33), C_fb 13u, C_inp 23.7u, C_ing 77.5u (C_fb
+  and C_in x1.4, tau kept). pr_leak (signoff sim, ibg=1e-9, 20 samples): typ 0.837 mV (was 1.04,
+  run C6), fast_hot 0.617, slow_cold 1.39 (missed; 1.06 before); V_off 1.33 / 0.05 / 0.73 mV, dc
+  spread 2.95 / 2.98 / 2.95 mV. The first typ run lost sample 19 ("timestep too small" on erb's
+  branch at 2.45 ms, settled state): the stand-in Msw's gate went through a buffer of vdda whose
+  only current is that gate's fA, so the solver had to meet abstol on it; the gate now sits on
+  vdda (nominal V_off 1.19 -> 1.33 mV and baseline sigma 1.04 -> 1.00 mV from that change alone,
+  hand runs: the bench's numerical noise at typ). photoreceptor bench (typ / slow_cold /
+  fast_hot): A1_eff 35.83 / 35.89 / 34.86 (35.37 / 35.42 / 34.42), rise 113 / 112 / 110 us (85 /
+  84 / 84), tau_adapt 0.176 / 1.00 / 0.0278 s (0.168 / 0.953 / 0.0266), overshoot 0.53 / 0.27 /
+  1.74 % and 0.74 / 0.07 / 6.34 % at 100 pA, every row met; pr_loop rows met (PM 73-117 deg, GM
+  58-65 dB). Slow_cold is not mended, and its figure is not a design figure yet: g there is 0.3
+  pS, so the stand-ins' whole signal is 2 fA over the 6 mV ramp, near abstol (0.1 fA); g reads
+  0.14-0.46 pS across samples, and at abstol 1e-18 (hand run of the same 20 samples) single
+  samples moved by up to 2.4 mV and sigma read 1.26 mV; the baseline at 1e-18 stopped (timestep
+  too small on epq's and erb's branches). What follows: a leak balance that resolves fA at
+  slow_cold (currents read at a DC point of the stand-ins, or a larger ramp) before any sizing for
+  that corner; on the design side, a wider Man at a lower voltage would halve its share.
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
