@@ -111,7 +111,7 @@ First round: the plan
 :R9: *Statistics of the polarity budget.* The worst of eight sectors in each of 50 samples is
     about 3.7 σ, not the plan's 2.3 σ; the follower's systematic offset and the kT/C step at
     release (2.2 mV σ at 20 fF) were left out. Budget: σ_δ ≤ 4 mV with kT/C, systematic ≤ 1 mV.
-:Built: self-cascoded followers; C_fb of 183 fF, whose 0.8 mV of kT/C is added by hand (transients
+:Built: self-cascoded followers; C_fb of 256 fF, whose 0.7 mV of kT/C is added by hand (transients
     carry no noise); fa_ota prints the systematic offset at three input levels; mc prints
     delta0..7; pair offsets of follower and antibump over mismatch.
 :Rows: fa_sys_offset, fa_sys_offset_low, fa_sys_offset_high, fa_offset_sigma, ab_offset_sigma,
@@ -356,7 +356,7 @@ Second round: the plan's revision 2
 
 :R29: *Adaptation time against the peak.* With τ of 10 ms a stage, a step rising in 0.5 ms keeps
     about 86 % of its peak. Each stage needs τ ≥ 20 ms (about 93 %), the loss in the peak margin.
-:Built: C_fb of 183 fF and C_fb2 of 0.3 pF, sized with their adaptive elements for τ ≥ 20 ms at
+:Built: C_fb of 256 fF and C_fb2 of 0.3 pF, sized with their adaptive elements for τ ≥ 20 ms at
     fast_hot; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms. The datasheet's τ at
     each corner: not built; it stands in signoff/pending.
 :Rows: pr_tau_adapt, ro_tau_adapt, single_sector_peak
