@@ -161,4 +161,11 @@ cwvll vll vss 2f
 cwc c vss 1f
 cwd d vss 1f
 * internal nets: 10-30 um each at 0.1 fF/um
+cwpk1 pk1 vss 0.2f
+cwpk2 pk2 vss 0.2f
+cwpk3 pk3 vss 0.2f
+* between the park devices: contacted diffusion and its strap, 2 um of metal.
+* The en_b fall leaves the devices' channel charge there (0.17-0.24 V below
+* vss at ss_cold_hiv); on their junctions alone these nodes would move in
+* picoseconds as vout rises and stall the wake transient.
 .ends photoreceptor

@@ -74,6 +74,13 @@ for the same slope. At 100 pA (printed) vfb is -20 mV (ff_hot_lov), -54 mV (ff_c
 (ff_capslow) from its final value at the rst_pr fall: the 100 pA wake at fast MOS (1.5-1.7 ms).
 ss_capfast and ff_capslow give the slow_cold and fast_hot levels: the cap corner moves C_fb and
 C_in together.
+
+After C_fb, C_in and Ma grew by 40 % and the park stack's inner nodes got wire loads (design
+failures, photoreceptor: V_off spread, attempt 1, and crossing ss_cold_hiv), the photoreceptor deck
+runs through at ss_cold_hiv again (`signoff sim signoff/crossings.toml photoreceptor pr_leak
+--corner ss_cold_hiv --at ibg=1e-9 --samples 0 -j 2`): every row met, A1_eff 36.13, overshoot
+0.32 %, rise 109 us, vfb error 0.0008 mV, tau_adapt 1.04 s, power-down share 0.019 nA, V_off
+3.55 mV. The other five crossings were not rerun on these sizes.
 ## readout, mirror, trim DAC and bias
 
 Run: `signoff sim signoff/crossings.toml readout_loop ro_vfb2 ro_isum ro_loop mirror trim_dac

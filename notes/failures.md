@@ -143,6 +143,29 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   too small on epq's and erb's branches). What follows: a leak balance that resolves fA at
   slow_cold (currents read at a DC point of the stand-ins, or a larger ramp) before any sizing for
   that corner; on the design side, a wider Man at a lower voltage would halve its share.
+- V_off spread, the bench's own noise at typ (helper leak, hand runs and pr_leak runs): changes
+  that touch nothing on vfb move the typ figure. The park stack's wire loads (next entry) took
+  pr_leak at typ (signoff sim, ibg=1e-9, 20 samples) from 0.837 to 0.912 mV and its nominal V_off
+  from 1.33 to 1.45 mV; single samples moved by up to 0.3 mV. The same 20 samples at reltol 1e-5
+  in the deck (hand runs) read 0.862 and 0.884 mV, single samples within 0.13 mV. So attempt 1
+  holds the row at typ (0.81-0.91 mV in every reading) but not the 0.85 mV aim with margin; the
+  leak balance needs a tighter integration (reltol 1e-5 about doubles its run time) or a reading
+  that does not integrate fA through 5 ms steps, before the last tenths of a mV can be judged.
+- Crossing ss_cold_hiv, photoreceptor deck stopped at 24.6 us ("timestep too small" on vbp), on
+  the netlist before attempt 1 (hand runs of that deck and netlist at ss models, 0 C). Cause: the
+  en_b fall leaves the park devices' channel charge on the three nodes between Mpk1-4 (0.17-0.24
+  V below vss), which held only their junctions; as vout rose those nodes moved in picoseconds.
+  The run went through with en_b falling in 1 us instead of 10 ns, without the stack, with two
+  devices in its place, or with 0.2 fF on each inner node; it stopped at vdda 1.29 and 1.32 V
+  and ran at 1.26, 1.35 and 1.38 V. Attempt 1's sizes alone also ran it (at all five supplies),
+  which says how narrow the edge was, not that it was gone. Tried: two 0.15u/0.5u in the stack:
+  power-down share 1.52 nA at fast_hot (limit 0.75) and A1_eff 34.39; two 0.15u/0.13u: A1_eff
+  34.82, share 0.564 nA (photoreceptor bench, fast_hot), kept out as the loads below suffice. Fix:
+  wire loads of 0.2 fF on pk1-pk3 (R31: the inner nodes had none). photoreceptor bench
+  (ibg=1e-9; typ / slow_cold / fast_hot / ss_cold_hiv): every row met, A1_eff 35.83 / 35.89 /
+  34.86 / 36.13, tau_adapt 0.175 / 1.00 / 0.0276 / 1.04 s, power-down share 0.079 / 0.014 /
+  0.582 / 0.019 nA; pr_leak at ss_cold_hiv (nominal) V_off 3.55 mV. Other inner nodes without a
+  wire load (pe, pn, cs, m, pim, nc, vlm, vln, vlo) are not given one yet.
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
