@@ -166,6 +166,10 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   34.86 / 36.13, tau_adapt 0.175 / 1.00 / 0.0276 / 1.04 s, power-down share 0.079 / 0.014 /
   0.582 / 0.019 nA; pr_leak at ss_cold_hiv (nominal) V_off 3.55 mV. Other inner nodes without a
   wire load (pe, pn, cs, m, pim, nc, vlm, vln, vlo) are not given one yet.
+  pr_leak on the final netlist (20 samples): typ 0.912 mV (above), fast_hot 0.611 mV, slow_cold
+  not measured: sample 9's current never crossed zero on the down ramp (i(vfbm) +0.07 fA at +3 mV,
+  +2.3 fA at -3 mV); the other 19 give 1.03 mV. The slow_cold row stays open, and it waits on the
+  bench's resolution (entry above) more than on the sizes.
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
