@@ -119,6 +119,57 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   budget is 1 mV at every corner). Cause: the absolute width spread (4 nm) of Msw's and Man's
   overlaps, about 0.16 fA at slow_cold, over the 0.24 pS of conductance there. Levers: Ma and C_fb
   about 40 % larger (same tau), or a wider Man at half the voltage.
+- V_off spread, attempt 1 (helper leak; pr_leak row pr_leak_offset_sigma). Cause found first by
+  hand runs of the pr_leak deck at typ (seeds 1-30, mismatch on one group at a time): sigma 0.49 mV
+  from the Msw stand-in, 0.48 from the Man stand-in, 0.41 from the receptor's own Mfb (its V_T
+  lifts vfb over pd, and the Mfb stand-in, with its own draw, sees that V_GS), 0.13 Mfb stand-in,
+  0.09 Ma; the vll generator 0.17, the level chain 0.21. g at typ is 1.13 pS, of which Ma is only
+  about 0.5 (Man's channel and the overlaps the rest), so Ma 40 % larger alone gave g x1.18 and
+  0.846 mV (hand run). Tried: Ma 1.93u/1.93u (g x1.33), C_fb 13u, C_inp 23.7u, C_ing 77.5u (C_fb
+  and C_in x1.4, tau kept). pr_leak (signoff sim, ibg=1e-9, 20 samples): typ 0.837 mV (was 1.04,
+  run C6), fast_hot 0.617, slow_cold 1.39 (missed; 1.06 before); V_off 1.33 / 0.05 / 0.73 mV, dc
+  spread 2.95 / 2.98 / 2.95 mV. The first typ run lost sample 19 ("timestep too small" on erb's
+  branch at 2.45 ms, settled state): the stand-in Msw's gate went through a buffer of vdda whose
+  only current is that gate's fA, so the solver had to meet abstol on it; the gate now sits on
+  vdda (nominal V_off 1.19 -> 1.33 mV and baseline sigma 1.04 -> 1.00 mV from that change alone,
+  hand runs: the bench's numerical noise at typ). photoreceptor bench (typ / slow_cold /
+  fast_hot): A1_eff 35.83 / 35.89 / 34.86 (35.37 / 35.42 / 34.42), rise 113 / 112 / 110 us (85 /
+  84 / 84), tau_adapt 0.176 / 1.00 / 0.0278 s (0.168 / 0.953 / 0.0266), overshoot 0.53 / 0.27 /
+  1.74 % and 0.74 / 0.07 / 6.34 % at 100 pA, every row met; pr_loop rows met (PM 73-117 deg, GM
+  58-65 dB). Slow_cold is not mended, and its figure is not a design figure yet: g there is 0.3
+  pS, so the stand-ins' whole signal is 2 fA over the 6 mV ramp, near abstol (0.1 fA); g reads
+  0.14-0.46 pS across samples, and at abstol 1e-18 (hand run of the same 20 samples) single
+  samples moved by up to 2.4 mV and sigma read 1.26 mV; the baseline at 1e-18 stopped (timestep
+  too small on epq's and erb's branches). What follows: a leak balance that resolves fA at
+  slow_cold (currents read at a DC point of the stand-ins, or a larger ramp) before any sizing for
+  that corner; on the design side, a wider Man at a lower voltage would halve its share.
+- V_off spread, the bench's own noise at typ (helper leak, hand runs and pr_leak runs): changes
+  that touch nothing on vfb move the typ figure. The park stack's wire loads (next entry) took
+  pr_leak at typ (signoff sim, ibg=1e-9, 20 samples) from 0.837 to 0.912 mV and its nominal V_off
+  from 1.33 to 1.45 mV; single samples moved by up to 0.3 mV. The same 20 samples at reltol 1e-5
+  in the deck (hand runs) read 0.862 and 0.884 mV, single samples within 0.13 mV. So attempt 1
+  holds the row at typ (0.81-0.91 mV in every reading) but not the 0.85 mV aim with margin; the
+  leak balance needs a tighter integration (reltol 1e-5 about doubles its run time) or a reading
+  that does not integrate fA through 5 ms steps, before the last tenths of a mV can be judged.
+- Crossing ss_cold_hiv, photoreceptor deck stopped at 24.6 us ("timestep too small" on vbp), on
+  the netlist before attempt 1 (hand runs of that deck and netlist at ss models, 0 C). Cause: the
+  en_b fall leaves the park devices' channel charge on the three nodes between Mpk1-4 (0.17-0.24
+  V below vss), which held only their junctions; as vout rose those nodes moved in picoseconds.
+  The run went through with en_b falling in 1 us instead of 10 ns, without the stack, with two
+  devices in its place, or with 0.2 fF on each inner node; it stopped at vdda 1.29 and 1.32 V
+  and ran at 1.26, 1.35 and 1.38 V. Attempt 1's sizes alone also ran it (at all five supplies),
+  which says how narrow the edge was, not that it was gone. Tried: two 0.15u/0.5u in the stack:
+  power-down share 1.52 nA at fast_hot (limit 0.75) and A1_eff 34.39; two 0.15u/0.13u: A1_eff
+  34.82, share 0.564 nA (photoreceptor bench, fast_hot), kept out as the loads below suffice. Fix:
+  wire loads of 0.2 fF on pk1-pk3 (R31: the inner nodes had none). photoreceptor bench
+  (ibg=1e-9; typ / slow_cold / fast_hot / ss_cold_hiv): every row met, A1_eff 35.83 / 35.89 /
+  34.86 / 36.13, tau_adapt 0.175 / 1.00 / 0.0276 / 1.04 s, power-down share 0.079 / 0.014 /
+  0.582 / 0.019 nA; pr_leak at ss_cold_hiv (nominal) V_off 3.55 mV. Other inner nodes without a
+  wire load (pe, pn, cs, m, pim, nc, vlm, vln, vlo) are not given one yet.
+  pr_leak on the final netlist (20 samples): typ 0.912 mV (above), fast_hot 0.611 mV, slow_cold
+  not measured: sample 9's current never crossed zero on the down ramp (i(vfbm) +0.07 fA at +3 mV,
+  +2.3 fA at -3 mV); the other 19 give 1.03 mV. The slow_cold row stays open, and it waits on the
+  bench's resolution (entry above) more than on the sizes.
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
