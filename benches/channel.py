@@ -13,7 +13,10 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
    is vfb2 at 1.9 ms plus the readout's settled V_off from its leak balance
    at this corner (benches/ro_vfb2.py; a plain operating point of the floating
    nodes lands on false solutions);
-3. benches/fsm.sp: cal_fsm's stdcell netlist on transistors behind its clock
+3. benches/channel_rst.sp: the operating point of the analog core active and
+   in reset (en, rst_pr and rst_ro high, code 8'h80) at the background: the
+   final vfb of each receptor, which it approaches through WAKE;
+4. benches/fsm.sp: cal_fsm's stdcell netlist on transistors behind its clock
    input, its comparator input replaying the decisions of run 1: the trim code
    and timing it reaches on transistors, and its vddd current once done (at
    the 1 nA background only: the logic does not see the background).
@@ -24,12 +27,23 @@ Figures printed (name = number):
                    5 mV of the settled baseline until the stimulus (2.0 ms);
                    left out, with a note, if that never holds (the row fails)
   i_active_ua      vdda and ibias current over 1.6-2.0 ms (run 1) and the
-                   stdcell netlist's vddd current once done (run 3); left out
-                   if run 3 fails, as fsm_match is
+                   stdcell netlist's vddd current once done (run 4); left out
+                   if run 4 fails, as fsm_match is
   code, err, done  the trim code, err and done levels (0/1) at 1.9 ms
   fsm_match        1 if the stdcell netlist on transistors ends at the same code,
                    err and done as the RTL and raises done within 0.1 cycle of it
   baseline_post_mv vout - vref at 1.9-2.0 ms, after RELEASE
+  vfb_fall<k>_v    receptor k's vfb at the rst_pr fall (run 1, interpolated)
+  vfb_err<k>_mv    receptor k's vfb error at the rst_pr fall: its vfb there less
+                   its final value in reset (run 3), as the photoreceptor deck's
+                   vfb_err_mv (R4, R26; architecture, Wake-up sequence: within
+                   0.1 mV at 1 nA); left out, with a note, if run 3 fails
+  vfb_wake_err_mv  the vfb_err<k>_mv of the largest magnitude, with its sign
+  vfb_wake_dv_mv   the change of a receptor's vfb over the last WAKE cycle (the
+                   cycle before the fall) of the largest magnitude, with its sign:
+                   a check from run 1 alone, with no operating point; not the
+                   error itself (a slow approach leaves an error many times its
+                   last change)
   settle_err_mv    |vout at done - the settled baseline|
   run_min          this run's wall time (all decks), minutes (R10)
 A failed simulation or an unparsed figure exits non-zero: no figure is made up.
@@ -155,6 +169,48 @@ def code_of(bits, vhalf):
     return sum((1 if b > vhalf else 0) << k for k, b in enumerate(bits))
 
 
+def fall_time(rows, vhalf, after=EN_T):
+    """The first time after `after` at which the first signal of rows (t, v,
+    ...) falls through vhalf, linearly interpolated; None if it never does."""
+    for a, b in zip(rows, rows[1:]):
+        if b[0] > after and a[1] > vhalf >= b[1]:
+            return a[0] + (a[1] - vhalf) / (a[1] - b[1]) * (b[0] - a[0])
+    return None
+
+
+def interp(rows, t, col):
+    """Column col of rows (t, ...) linearly interpolated at t; a time outside
+    the rows exits non-zero."""
+    if not rows[0][0] <= t <= rows[-1][0]:
+        sys.exit("interp: %g s outside %g-%g s" % (t, rows[0][0], rows[-1][0]))
+    for a, b in zip(rows, rows[1:]):
+        if a[0] <= t <= b[0]:
+            if b[0] == a[0]:
+                return b[col]
+            return a[col] + (b[col] - a[col]) * (t - a[0]) / (b[0] - a[0])
+    sys.exit("interp: times out of order near %g s" % t)
+
+
+def wake_vfb(rows, t_fall, finals=None, cycle=CYCLE):
+    """Each receptor's vfb at the rst_pr fall from rows (t, rst_pr, vfb0, ...):
+    [(vfb at t_fall, its error against finals[k] or None, its change over the
+    cycle before t_fall)]."""
+    nk = len(rows[0]) - 2
+    if finals is not None and len(finals) != nk:
+        sys.exit("wake_vfb: %d final values for %d receptors" % (len(finals), nk))
+    out = []
+    for k in range(nk):
+        v = interp(rows, t_fall, k + 2)
+        dv = v - interp(rows, t_fall - cycle, k + 2)
+        out.append((v, None if finals is None else v - finals[k], dv))
+    return out
+
+
+def largest(values):
+    """The value of the largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
 def replay_pwl(decisions, vddd):
     """A PWL for the stdcell FSM's cmp input: each evaluation cycle's decision
     (rise, fall, level) held from 1 us after clk_cmp rises to 1 us after it
@@ -211,6 +267,23 @@ def main():
         # own figures stand.
         print("note: no settled baseline: %s" % e)
 
+    # vfb at the rst_pr fall against its final value in reset (R4, R26)
+    vfb_rows = read_dat(os.path.join(rdir, "channel_vfb.dat"), 9)
+    t_fall = fall_time(vfb_rows, vhalf)
+    finals = None
+    if t_fall is None:
+        print("note: rst_pr never falls: the vfb figures at its fall are left out")
+    else:
+        rst_log = os.path.join(rdir, "channel_rst.log")
+        try:
+            r = run(rdir, deck(rdir, root, header, netlist, "channel_rst.sp", "channel_rst.sp",
+                               options=" abstol=1e-14 itl1=1000 itl6=1000"), rst_log)
+            finals = raw(r, "raw_vfb_final", rst_log)
+        except SystemExit as e:
+            # No final values: the vfb errors are left out, so their row fails
+            # here; vfb at the fall and its last-cycle change stand.
+            print("note: no operating point in reset: %s" % e)
+
     fsm_log = os.path.join(rdir, "fsm.log")
     cmp_src = "vcmp cmp 0 " + replay_pwl(decisions, vddd)
     fsm = None
@@ -263,6 +336,16 @@ def main():
         print("fsm_cycles_done = %.4g" % fsm[3])
         print("fsm_match = %d" % (1 if match else 0))
     print("baseline_post_mv = %.4g" % ((vbase - vrefbase) * 1e3))
+    if t_fall is not None:
+        wv = wake_vfb(vfb_rows, t_fall, finals)
+        print("t_rst_pr_ms = %.5g" % ((t_fall - EN_T) * 1e3))
+        for k, (v, e, dv) in enumerate(wv):
+            print("vfb_fall%d_v = %.6f" % (k, v))
+            if e is not None:
+                print("vfb_err%d_mv = %.4g" % (k, e * 1e3))
+        if finals is not None:
+            print("vfb_wake_err_mv = %.4g" % (largest([e for v, e, dv in wv]) * 1e3))
+        print("vfb_wake_dv_mv = %.4g" % (largest([dv for v, e, dv in wv]) * 1e3))
     print("vout_base_v = %.4g" % vbase)
     print("run_min = %.3g" % ((time.time() - start) / 60))
 

@@ -9,12 +9,15 @@
 
 .control
 save v(vout) v(vref) v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(code5) v(code6) v(code7) v(cmp) v(clk_cmp) i(vdda) i(vhost)
++ v(code5) v(code6) v(code7) v(cmp) v(clk_cmp) v(rst_pr) i(vdda) i(vhost)
 + v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vrcp2) v(xdut.vrcp3) v(xdut.vrcp4) v(xdut.vrcp5)
 + v(xdut.vrcp6) v(xdut.vrcp7) v(xdut.xpr0.vfb) v(xdut.xpr1.vfb) v(xdut.xpr2.vfb) v(xdut.xpr3.vfb)
 + v(xdut.xpr4.vfb) v(xdut.xpr5.vfb) v(xdut.xpr6.vfb) v(xdut.xpr7.vfb) v(vout) v(xdut.xro.vfb2)
 tran 1u 2.9m 0 5u uic
 wrdata channel.dat v(vout) v(done) v(vref)
+* each receptor's vfb with rst_pr, for its error at the rst_pr fall (channel.py)
+wrdata channel_vfb.dat v(rst_pr) v(xdut.xpr0.vfb) v(xdut.xpr1.vfb) v(xdut.xpr2.vfb)
++ v(xdut.xpr3.vfb) v(xdut.xpr4.vfb) v(xdut.xpr5.vfb) v(xdut.xpr6.vfb) v(xdut.xpr7.vfb)
 meas tran t_done when v(done)=0.6 rise=1
 meas tran vdone_end find v(done) at=1.9m
 meas tran verr_end find v(err) at=1.9m

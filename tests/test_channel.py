@@ -122,6 +122,85 @@ class Edits(unittest.TestCase):
             channel.fsm_replay(text + "vcmp cmp 0 0\n", "vcmp cmp 0 pwl(0 0)")
 
 
+def wake_rows(t_fall=0.656e-3, final=0.7756, e0=-0.05, tau=60e-6, nk=2, vrst=1.2, dt=DT):
+    """rst_pr high until t_fall then low; receptor k's vfb approaching
+    final + k*1e-3 from e0 below it with time constant tau from 0.1 ms."""
+    rows = []
+    n = int(round(0.9e-3 / dt))
+    for i in range(n + 1):
+        t = i * dt
+        rp = vrst if t < t_fall else 0.0
+        e = e0 * math.exp(-max(t - 0.1e-3, 0) / tau)
+        rows.append(tuple([t, rp] + [final + k * 1e-3 + e for k in range(nk)]))
+    return rows
+
+
+class WakeVfb(unittest.TestCase):
+    def test_fall_time_interpolates(self):
+        rows = [(0.0, 1.2), (1e-3, 1.2), (1.1e-3, 0.0), (2e-3, 0.0)]
+        self.assertAlmostEqual(channel.fall_time(rows, 0.6), 1.05e-3, delta=1e-12)
+        # a fall before en does not count
+        rows = [(0.0, 1.2), (0.05e-3, 0.0), (0.08e-3, 1.2), (1e-3, 1.2), (1.1e-3, 0.0)]
+        self.assertAlmostEqual(channel.fall_time(rows, 0.6), 1.05e-3, delta=1e-12)
+
+    def test_no_fall(self):
+        self.assertIsNone(channel.fall_time([(0.0, 1.2), (1e-3, 1.2)], 0.6))
+        self.assertIsNone(channel.fall_time([(0.0, 0.0), (1e-3, 0.0)], 0.6))
+
+    def test_interp(self):
+        rows = [(0.0, 1.0), (1.0, 3.0), (2.0, 2.0)]
+        self.assertAlmostEqual(channel.interp(rows, 0.25, 1), 1.5)
+        self.assertAlmostEqual(channel.interp(rows, 1.5, 1), 2.5)
+        with self.assertRaises(SystemExit):
+            channel.interp(rows, 2.5, 1)
+        with self.assertRaises(SystemExit):
+            channel.interp(rows, -0.1, 1)
+
+    def test_known_error_at_the_fall(self):
+        tf = 0.656e-3
+        rows = wake_rows(t_fall=tf)
+        t_fall = channel.fall_time(rows, VH)
+        self.assertAlmostEqual(t_fall, tf, delta=DT)
+        wv = channel.wake_vfb(rows, t_fall, [0.7756, 0.7766])
+        e = -0.05 * math.exp(-(t_fall - 0.1e-3) / 60e-6)
+        de = e * (1 - math.exp(channel.CYCLE / 60e-6))
+        for k, (v, err, dv) in enumerate(wv):
+            self.assertAlmostEqual(v, 0.7756 + k * 1e-3 + e, delta=1e-9)
+            self.assertAlmostEqual(err, e, delta=1e-9)
+            self.assertAlmostEqual(dv, de, delta=1e-9)
+        # an error of 0.1 mV against a final value 0.1 mV off
+        wv = channel.wake_vfb(rows, t_fall, [0.7756 + 1e-4, 0.7766])
+        self.assertAlmostEqual(wv[0][1], e - 1e-4, delta=1e-9)
+
+    def test_no_finals(self):
+        rows = wake_rows()
+        wv = channel.wake_vfb(rows, channel.fall_time(rows, VH))
+        self.assertIsNone(wv[0][1])
+
+    def test_wrong_number_of_finals_fails(self):
+        rows = wake_rows()
+        with self.assertRaises(SystemExit):
+            channel.wake_vfb(rows, channel.fall_time(rows, VH), [0.7756])
+
+    def test_fall_too_early_for_a_cycle_before_fails(self):
+        rows = wake_rows(t_fall=0.11e-3)
+        with self.assertRaises(SystemExit):
+            channel.wake_vfb([r for r in rows if r[0] >= 0.1e-3], 0.11e-3, [0.7756, 0.7766])
+
+    def test_largest_keeps_the_sign(self):
+        self.assertEqual(channel.largest([1e-5, -3e-5, 2e-5]), -3e-5)
+        self.assertEqual(channel.largest([1e-5, 3e-5, -2e-5]), 3e-5)
+
+    def test_read_dat_of_nine_vectors(self):
+        line = " ".join("%g %g" % (1e-6, v) for v in [1.2] + [0.77] * 8) + "\n"
+        f = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        f.write(line)
+        f.close()
+        self.assertEqual(channel.read_dat(f.name, 9), [tuple([1e-6, 1.2] + [0.77] * 8)])
+        with self.assertRaises(SystemExit):
+            channel.read_dat(f.name, 3)
+
+
 class ReadDat(unittest.TestCase):
     def write(self, text):
         f = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
