@@ -278,7 +278,7 @@ def main():
         try:
             r = run(rdir, deck(rdir, root, header, netlist, "channel_rst.sp", "channel_rst.sp",
                                options=" abstol=1e-14 itl1=1000 itl6=1000"), rst_log)
-            finals = raw(r, "raw_vfb_final", rst_log)
+            finals = [raw(r, "raw_vfb_final%d" % k, rst_log) for k in range(8)]
         except SystemExit as e:
             # No final values: the vfb errors are left out, so their row fails
             # here; vfb at the fall and its last-cycle change stand.

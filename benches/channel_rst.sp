@@ -34,13 +34,16 @@ xdut vdda 0 ibias en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vout vref rst_pr rst_ro
 
 .control
 op
-let f0 = v(xdut.xpr0.vfb)
-let f1 = v(xdut.xpr1.vfb)
-let f2 = v(xdut.xpr2.vfb)
-let f3 = v(xdut.xpr3.vfb)
-let f4 = v(xdut.xpr4.vfb)
-let f5 = v(xdut.xpr5.vfb)
-let f6 = v(xdut.xpr6.vfb)
-let f7 = v(xdut.xpr7.vfb)
-echo "raw_vfb_final = $&f0 $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7"
+* twelve digits: echo's six would leave 1 uV steps against a 0.1 mV limit
+set numdgt = 12
+let raw_vfb_final0 = v(xdut.xpr0.vfb)
+let raw_vfb_final1 = v(xdut.xpr1.vfb)
+let raw_vfb_final2 = v(xdut.xpr2.vfb)
+let raw_vfb_final3 = v(xdut.xpr3.vfb)
+let raw_vfb_final4 = v(xdut.xpr4.vfb)
+let raw_vfb_final5 = v(xdut.xpr5.vfb)
+let raw_vfb_final6 = v(xdut.xpr6.vfb)
+let raw_vfb_final7 = v(xdut.xpr7.vfb)
+print raw_vfb_final0 raw_vfb_final1 raw_vfb_final2 raw_vfb_final3
+print raw_vfb_final4 raw_vfb_final5 raw_vfb_final6 raw_vfb_final7
 .endc
