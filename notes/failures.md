@@ -340,6 +340,37 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   load at the time (mc samples took 5.5 minutes against 1.94 in run C4). A wall-time gate
   judges the machine, not the design, so the budget is printed by scripts/run_times.py and
   what is over it is listed in signoff/pending; the row was dropped.
+- R4 (review: the channel logs vfb at the rst_pr edge; a longer WAKE leaves code and offsets
+  unchanged), helper r4, 2026-12-23. The channel's vfb error was first to come from its
+  transient alone: the change over the last WAKE cycles and a geometric extrapolation of the
+  rest of the approach. At typ, 1 nA (`signoff sim signoff/specring.toml channel --corner typ
+  --at ibg=1e-9`, the deck writing only the vfb waveforms) vfb moved by +51.7, +0.85, -9.6,
+  -7.2, -2.6, -0.56, +0.39 and -0.18 uV over the last eight cycles before the fall: a ringing
+  tail at the solver's sub-uV level, not a decay, so no extrapolation holds there. Fix: the
+  error is read against the operating point of the core active and in reset (en, rst_pr,
+  rst_ro high, 8'h80, the same background), as the photoreceptor deck reads its own against
+  the settled level; the last-cycle change is printed beside it (vfb_wake_dv_mv). That
+  operating point first came through echo in six digits, 1 uV steps at 0.78 V (typ, 1 nA run:
+  vfb_wake_err_mv -0.001461); it is printed in twelve now.
+- R4, the longer-WAKE bench (wake_long: the core from power-down, WAKE 16 and then 32 cycles,
+  the SAR as the mc deck drives it, the release): its first run (`signoff sim
+  signoff/specring.toml wake_long --corner typ --at ibg=1e-9`) stopped with "timestep too
+  small" on the trim DAC (xdut.xdac.cb1) at 1.199 ms, at the sixth code change. The mc deck's
+  5 ns code edges reach the alter through $& substitution in six digits, 10 ns steps at 1-2
+  ms, so the edge became a step. Fix: 0.1 us code edges (the DAC settles in microseconds, a
+  cycle is 30.5 us).
+- R4 built (pending review-R4-100pA), runs of 2026-12-23 (`signoff sim signoff/specring.toml
+  channel --corner C --at ibg=I`, one run each; typ at 1 nA with the six-digit operating
+  point above). vfb_wake_err_mv, the largest of the eight receptors' errors at the rst_pr
+  fall (0.556 ms after en), typ / slow_cold / fast_hot: 1 nA -0.0015 / -0.0002 / +0.0026 mV
+  (row channel_wake_error, +-0.1 mV: met); 100 pA +1.00 / +1.63 / +0.29 mV (stated, R26; the
+  photoreceptor deck's own 100 pA figures are -0.66 / +0.65 / +0.32 mV, its bias emulated);
+  last-cycle changes at 100 pA -0.23 / -0.36 / -0.087 mV. The wake_long bench at typ, 1 nA
+  (`signoff sim signoff/specring.toml wake_long --corner typ --at ibg=1e-9`): code 125 after
+  WAKE 16 and after WAKE 32 (code_diff_lsb 0), vout - vref after the release 0.1548 and
+  0.1550 mV (base_diff_mv 0.0002), sector offsets vrcp_k - vavg moved by at most 0.0007 mV;
+  sector 0's vfb at the fall -0.0009 / -0.0007 mV from its operating point in reset. Rows
+  wake_long_code and wake_long_baseline: met.
 
 ## strongarm (second round, lead)
 
