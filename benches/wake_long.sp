@@ -119,9 +119,9 @@ foreach nw 16 32
     let k = k + 1
   end
   let trun = trro + 0.3e-3
-  * 2 us at most a step, as the mc bench's SAR run (Newton stalled at a clk_cmp
-  * edge with 20 us)
-  tran 1u $&trun 0 2u uic
+  * 5 us at most a step (the mc bench's SAR run takes 2 us: Newton stalled at a
+  * clk_cmp edge there with 20 us; 2 us cost 7 CPU-minutes here)
+  tran 1u $&trun 0 5u uic
   let code = 128
   let bit = 128
   let vsup = v(vdda)[length(v(vdda)) - 1]
