@@ -365,8 +365,8 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   fall (0.556 ms after en), typ / slow_cold / fast_hot: 1 nA -0.0015 / -0.0002 / +0.0026 mV
   (row channel_wake_error, +-0.1 mV: met); 100 pA +1.00 / +1.63 / +0.29 mV (stated, R26; the
   photoreceptor deck's own 100 pA figures are -0.66 / +0.65 / +0.32 mV, its bias emulated);
-  last-cycle changes at 100 pA -0.23 / -0.36 / -0.087 mV; 10 nA typ / slow_cold -0.0012 /
-  -0.0008 mV. The wake_long bench at typ, 1 nA (`signoff sim signoff/specring.toml wake_long
+  last-cycle changes at 100 pA -0.23 / -0.36 / -0.087 mV; 10 nA typ / slow_cold / fast_hot -0.0012 /
+  -0.0008 / -0.0032 mV. The wake_long bench at typ, 1 nA (`signoff sim signoff/specring.toml wake_long
   --corner typ --at ibg=1e-9`), with steps of at most 5 us: code 125 after WAKE 16 and after
   WAKE 32 (code_diff_lsb 0), vout - vref after the release 0.1495 and 0.1461 mV (base_diff_mv
   -0.0034), sector offsets vrcp_k - vavg moved by at most 0.0009 mV; sector 0's vfb at the
