@@ -261,8 +261,8 @@ print pd_clamp_mv
 * ---- divider ratio ----
 * (C_fb + C_in)/C_fb from the drawn sizes (1.5 fF/um2 and 0.04 fF/um of
 * edge, as in the kit's cmim card)
-let cfb = 1.5*13*13 + 0.04*4*13
-let cin = 1.5*(23.7*23.7 + 77.5*77.5) + 0.04*4*(23.7 + 77.5)
+let cfb = 1.5*11*11 + 0.04*4*11
+let cin = 1.5*(20*20 + 65*65) + 0.04*4*(20 + 65)
 let cap_ratio = (cfb + cin)/cfb
 print cap_ratio
 .endc

@@ -49,7 +49,7 @@ ey yc 0 xdut.y 0 1
 vfbm fbc fbm 0
 epd pdc 0 pd 0 1
 xlfb yc fbm pdc 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xlma oc fbm oc oc sg13_lv_pmos w=1.93u l=1.93u ad=0.656p as=0.656p pd=4.54u ps=4.54u
+xlma oc fbm oc oc sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
 xlsw fbm vdda oc oc sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * and a stand-in for the pd clamp Mcl, active (gate at 0) between the
@@ -67,7 +67,7 @@ xlcl voc 0 pdk 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.
 .control
 * ---- level and leak balance ----
 * The sector level after power-up; vout - vfb where the currents into vfb
-* cancel, the conductance about it, and tau = C_fb/g (256 fF drawn and 45 fF
+* cancel, the conductance about it, and tau = C_fb/g (183 fF drawn and 30 fF
 * of Ma's and Man's gates).
 save v(vout) i(vfbm) v(vvo) i(vclm)
 tran 10u 2.003 0 5m uic
@@ -84,7 +84,7 @@ meas tran ib1 find i(vfbm) at=0.753
 meas tran ia2 find i(vfbm) at=1.753
 meas tran ib2 find i(vfbm) at=1.253
 let g_adapt_ps = 1e12*((ia1 - ib1) + (ia2 - ib2))/2/6e-3
-let tau_ss_s = 301e-15/(1e-12*g_adapt_ps)
+let tau_ss_s = 213e-15/(1e-12*g_adapt_ps)
 print voff_mv g_adapt_ps tau_ss_s
 .endc
 .end

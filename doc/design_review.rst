@@ -53,14 +53,17 @@ First round: the plan
     16-cycle WAKE, and the mc deck on the FSM's timing.
 :Built: Mpk1-4 park vout at vss and Mcl clamps pd to it; WAKE of 16 cycles in rtl/cal_fsm.sv; mc
     and flicker release on the sequence's cycles; the photoreceptor deck prints vfb's error at the
-    rst_pr fall at 1 nA and 100 pA. The channel at 100 pA logging vfb at the rst_pr edge: not
-    built; it stands in signoff/pending. A run with a 32-cycle WAKE was made by hand, outside CI
-    (Design failures, Channel): at typ and 1 nA the code (125), the post-release baseline and
-    the settled baseline did not change; at fast_hot and 100 pA it did not mend the peak.
-:Rows: pr_wake_error, calibration_sequence
-:Status: (run C6) partly: the vfb error at the rst_pr fall is within 0.0004 mV at 1 nA at every
-    corner; with the wake clamp the 100 pA stretch peak is met at every corner (127.1 / 71.3 /
-    118.8 mV); the channel at 100 pA logging vfb is not built (pending: review-R4-100pA).
+    rst_pr fall at 1 nA and 100 pA. The calibrating channel (benches/channel.py) reads each
+    receptor's vfb at the rst_pr fall against its operating point in reset at the run's light
+    (benches/channel_rst.sp) at 1 nA, 10 nA and 100 pA at every corner, and prints the largest
+    error. benches/wake_long.sp runs the core from power-down with WAKE 16 and WAKE 32, each
+    followed by the SAR and the release, and prints the code and baseline differences.
+:Rows: pr_wake_error, calibration_sequence, channel_wake_error (1 nA, every corner),
+    wake_long_code, wake_long_baseline (typ)
+:Status: (run C8) see the README's results; bench runs of 2026-12-23 before it: the channel's vfb
+    error at the rst_pr fall −0.0015 / −0.0002 / +0.0026 mV at 1 nA (±0.1), +1.00 / +1.63 /
+    +0.29 mV at 100 pA (printed); WAKE 32 leaves the code (125) and the baseline (−0.003 mV)
+    unchanged at typ.
 
 :R5: *Last decision, release and done on one edge.* A one-LSB change and the readout's release
     charge (about 3 mV on C_fb2) landed after done, untrimmed. Needed: HOLD and RELEASE states, a
@@ -115,7 +118,7 @@ First round: the plan
 :R9: *Statistics of the polarity budget.* The worst of eight sectors in each of 50 samples is
     about 3.7 σ, not the plan's 2.3 σ; the follower's systematic offset and the kT/C step at
     release (2.2 mV σ at 20 fF) were left out. Budget: σ_δ ≤ 4 mV with kT/C, systematic ≤ 1 mV.
-:Built: self-cascoded followers; C_fb of 256 fF, whose 0.7 mV of kT/C is added by hand (transients
+:Built: self-cascoded followers; C_fb of 183 fF, whose 0.8 mV of kT/C is added by hand (transients
     carry no noise); fa_ota prints the systematic offset at three input levels; mc prints
     delta0..7; pair offsets of follower and antibump over mismatch.
 :Rows: fa_sys_offset, fa_sys_offset_low, fa_sys_offset_high, fa_offset_sigma, ab_offset_sigma,
@@ -360,7 +363,7 @@ Second round: the plan's revision 2
 
 :R29: *Adaptation time against the peak.* With τ of 10 ms a stage, a step rising in 0.5 ms keeps
     about 86 % of its peak. Each stage needs τ ≥ 20 ms (about 93 %), the loss in the peak margin.
-:Built: C_fb of 256 fF and C_fb2 of 0.3 pF, sized with their adaptive elements for τ ≥ 20 ms at
+:Built: C_fb of 183 fF and C_fb2 of 0.3 pF, sized with their adaptive elements for τ ≥ 20 ms at
     fast_hot; the photoreceptor deck prints tau_adapt_s and ro_vfb2 tau_ms. The datasheet's τ at
     each corner: not built; it stands in signoff/pending.
 :Rows: pr_tau_adapt, ro_tau_adapt, single_sector_peak

@@ -93,24 +93,22 @@ xmc vout vcas nc vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * resistance, as A_amp (about 600) sets the loss of A1.
 
 * --- capacitive divider ---------------------------------------------------
-xcfb vfb vout cap_cmim w=13u l=13u
-* C_fb 256 fF (301 fF with Ma's and Man's gates): holds tau_adapt >= 20 ms
-* with the conductance that carries the gate currents on vfb (R15, R29), and
-* that conductance (Ma) large enough for a V_off spread under 1 mV (below);
-* kT/C at release 0.7 mV.
-xcinp vfb pd cap_cmim w=23.7u l=23.7u
-* C_inp 0.85 pF of C_in to pd: a zero that damps the reset-mode loop, and it
+xcfb vfb vout cap_cmim w=11u l=11u
+* C_fb 183 fF (213 fF with Ma's and Man's gates): holds tau_adapt >= 20 ms
+* with the conductance that carries the gate currents on vfb (R15, R29);
+* kT/C at release 0.8 mV.
+xcinp vfb pd cap_cmim w=20u l=20u
+* C_inp 0.6 pF of C_in to pd: a zero that damps the reset-mode loop, and it
 * pulls pd down after a start-up overshoot (R26).
-xcing vfb vss cap_cmim w=77.5u l=77.5u
-* C_ing 9.0 pF: ratio (C_fb + C_in)/C_fb = 39.6 drawn, about 37 with the
-* gates, for A1_eff >= 34.
+xcing vfb vss cap_cmim w=65u l=65u
+* C_ing 6.4 pF: ratio (C_fb + C_in)/C_fb = 39 drawn, about 37 with the gates,
+* for A1_eff >= 34.
 
 * --- adaptive element, reset switch, anti-leak device ---------------------
-xma vout vfb vout vout sg13_lv_pmos w=1.93u l=1.93u ad=0.656p as=0.656p pd=4.54u ps=4.54u
-* Ma: gate-oxide conductance vout-vfb, about half of vfb's 1.5 pS at typ (Man's
-* channel and the overlaps the rest). V_off's spread is the overlaps' width
-* spread (4 nm on Msw and Man) over that total, so Ma grows with C_fb at the
-* same tau: 3.7 um2 against 301 fF keeps tau_adapt near 27 ms at fast_hot.
+xma vout vfb vout vout sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
+* Ma: gate-oxide conductance vout-vfb, 0.24-6.6 pS over the corners; 2 um2
+* puts tau_adapt at 27 ms at fast_hot, and its 0.24 pS at slow_cold still
+* holds the residual gate currents on vfb within a few mV.
 xmsw vfb rst_b vout vout sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Msw: reset switch. Its gate at vdda when open keeps it off
 * through output swings of 0.25 V at fast_hot (L = 2u); its vfb-side gate

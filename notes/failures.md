@@ -170,6 +170,15 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   not measured: sample 9's current never crossed zero on the down ramp (i(vfbm) +0.07 fA at +3 mV,
   +2.3 fA at -3 mV); the other 19 give 1.03 mV. The slow_cold row stays open, and it waits on the
   bench's resolution (entry above) more than on the sizes.
+- V_off spread, attempt 1 not kept (lead, run C8 on commit 8a5f939): with its larger capacitors
+  the calibrating channel at 100 pA, slow_cold peaked at 32.0 mV (stretch row
+  single_sector_peak_100pA, at least 60; 71.3 in run C6), its vfb error at the rst_pr fall 5.7 mV
+  (1.6 before): pd's larger C_inp takes longer to pull down at 100 pA in WAKE. The same commit
+  with the earlier receptor (channel bench, slow_cold, 100 pA) gave 71.4 mV. A specification row
+  outranks the 4 % over the project's spread budget, so the earlier sizes stand, with the park
+  stack's wire loads (ss_cold_hiv runs: photoreceptor bench at that crossing, every row met) and
+  the pr_leak bench's Msw gate on vdda; pr_leak at typ then read 1.016 mV over 20 samples (bench
+  run), and the row stays in signoff/pending.
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
