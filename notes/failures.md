@@ -514,6 +514,11 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   deck stopped in the bias start-up, "timestep too small" on ibias at 0.125 ms; the fsm deck at
   0.76 ms on the clock input), 50 us steps in the stimulus run (4 % on global_ratio for 6 %
   fewer points).
+- With a breakpoint every 1 us in the supply ramp, mc sample 31 at typ stopped at 6.79 us
+  ("timestep too small" on ibias; run C9 on commit d2a3a56, SIGNOFF FAIL for the five rows that
+  read it), as sample 4 had with no train. Every 0.5 us runs it: the first 0.3 ms of all 56 mc
+  runs of C9 (their run folders, hand runs) ran through with no stop, 693-700 points each
+  against 926 with the 0.25 us train. Fix: 0.5 us in the ramp.
 
 ### Flicker headroom (R28; rows flicker_window_lo, flicker_window_hi, flicker_window_hi_10nA)
 
