@@ -60,10 +60,11 @@ First round: the plan
     followed by the SAR and the release, and prints the code and baseline differences.
 :Rows: pr_wake_error, calibration_sequence, channel_wake_error (1 nA, every corner),
     wake_long_code, wake_long_baseline (typ)
-:Status: (run C8) see the README's results; bench runs of 2026-12-23 before it: the channel's vfb
-    error at the rst_pr fall −0.0015 / −0.0002 / +0.0026 mV at 1 nA (±0.1), +1.00 / +1.63 /
-    +0.29 mV at 100 pA (printed); WAKE 32 leaves the code (125) and the baseline (−0.003 mV)
-    unchanged at typ.
+:Status: (run C9) met: the channel's vfb error at the rst_pr fall −0.0007 / −0.0020 / +0.0017 mV
+    at 1 nA at typ / slow_cold / fast_hot (channel_wake_error, ±0.1), +1.01 / +1.63 / +0.29 mV at
+    100 pA (printed); WAKE 32 leaves the code unchanged (0 LSB) and moves the baseline by
+    −0.002 mV at typ (wake_long_code, wake_long_baseline); the 100 pA stretch peak 127.1 / 71.4 /
+    118.8 mV.
 
 :R5: *Last decision, release and done on one edge.* A one-LSB change and the readout's release
     charge (about 3 mV on C_fb2) landed after done, untrimmed. Needed: HOLD and RELEASE states, a
@@ -100,9 +101,10 @@ First round: the plan
     phase, and its spread (benches/code_spread.py, tested by tests/test_code_spread.py). The
     model's flicker record: not built (signoff/pending).
 :Rows: flicker_ripple, flicker_window_lo, flicker_window_hi, flicker_code_spread (typ, 1 nA)
-:Status: (run C4) partly: ripple 0.90 mV at typ (≤ 5); the vrcp window rows at 1 nA are unmet
-    (pending). The code spread (bench runs of 2026-12-23, not yet a CI run): the same code at
-    all four phases, 125 / 113 / 134 at typ / slow_cold / fast_hot, 0 LSB (≤ 2); CI runs typ.
+:Status: (run C9) partly: ripple 0.90 mV at typ (≤ 5); the vrcp window rows at 1 nA are unmet
+    (pending); the code spread 0 LSB at typ (≤ 2; flicker_code_spread). Bench runs of
+    2026-12-23, outside CI: the same code at all four phases at slow_cold and fast_hot too (113,
+    134).
 
 :R8: *A saturated trim still reports done.* With ibias missing, a stuck comparator or a scene out
     of range the SAR ends at a rail and done rises with vout taken as valid. err must rise at
@@ -193,7 +195,9 @@ Second round: the first cut
     the followers' drains at vt. Leak balances (benches/pr_leak.sp, benches/ro_vfb2.py) stand in
     for transients and operating points, which gave wrong answers on these nodes (design failures).
 :Rows: pr_leak_offset, pr_leak_offset_sigma, ro_voff, settle_error, calibration_time
-:Status: (run C4) met: receptor V_off 1.0-1.33 mV, σ 0.84 mV, τ ≥ 26.5 ms; readout V_off −0.42 to
+:Status: (run C9) partly: receptor V_off spread σ 1.016 mV over 20 samples at typ (≤ 1: unmet,
+    pending; an attempt that met it cost the 100 pA stretch peak at slow_cold and was not kept,
+    design failures); (run C4) receptor V_off 1.0-1.33 mV, τ ≥ 26.5 ms; readout V_off −0.42 to
     1.86 mV, τ ≥ 22.8 ms; settle_error ≤ 1.6 mV; calibration_time 1.258 ms at every corner.
 
 :R16: *Trim range at fast_hot.* The nFET bias lines gave 16 nA for 10 and the isum mirror a gain
