@@ -139,9 +139,11 @@ First round: the plan
     sign-off, and what is over it stands in signoff/pending (a wall-time row failed with the
     machine's load, not the design: 21-24 minutes a channel run with eight benches on eight
     cores, under 20 in run C4)
-:Status: (run C6) over, printed: longest run 24.3 minutes, longest mc sample 6.42 minutes, 516.8
-    minutes of run wall time in all, with the machine loaded and slower than in run C4, which
-    met all three (152 minutes, 1.94 a sample); listed in signoff/pending (review-R10-run-time).
+:Status: (run C10) over, printed: longest run 17.4 minutes (met), longest mc sample 3.15
+    minutes, 294.3 minutes of run wall time in all (39 minutes of CI on 8 cores); run C6 had
+    24.3, 6.42 and 516.8. The forced time points, the SAR run's steps and the KLU solver took an
+    mc sample from 5522 to about 3800 time points (design failures); listed in signoff/pending
+    (review-R10-run-time).
 
 :R11: *Gate leakage on floating nodes.* vfb and vfb2 float while thin-oxide gates on them leak;
     at fast_hot tens of fA through the adaptive element move vout − vfb by 0.1-0.5 V and shorten

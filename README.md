@@ -41,52 +41,51 @@ of the specification not built yet. Other targets: `make corners`, `make mc`,
 
 ## Results
 
-Run C8: `bash .ci/run` on a clean clone of commit 8a5f939 on 2026-12-23, this
-machine, 8 cores, empty HOME, shared/ read-only, 43 minutes: exit 0; SIGNOFF PASS
-fa_ab_array; SIGNOFF OPEN specring with 100 of 105 spec items met, every miss on
-the pending list (signoff/pending), and the circuit fault caught. Every channel,
-mc, flicker and power-down run simulates the drawn fa_ab_array from its
-extraction (capacitance only) and every other block from its schematic:
-"extracted" below (signoff's report calls such figures "schematic", since not
-every cell is drawn). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
-0 C), fast_hot (ff, 1.32 V, 70 C).
+Run C10: `bash .ci/run` on a clean clone of commit 33f46ea on 2026-12-23, this
+machine, 8 cores, empty HOME, shared/ read-only, 39 minutes: exit 0; SIGNOFF
+PASS fa_ab_array; SIGNOFF OPEN specring, every miss on the pending list
+(signoff/pending), and the circuit fault caught. Every channel, mc, flicker and
+power-down run simulates the drawn fa_ab_array from its extraction (capacitance
+only) and every other block from its schematic: "extracted" below (signoff's
+report calls such figures "schematic", since not every cell is drawn). Corners:
+typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
 
 | specification row | limit | typ | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 127.9 | 118.9 | 128.4 | extracted | met |
-| global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.0106 | | | extracted | met |
-| polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.590 | | | extracted | met |
+| single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 125.7 | 116.7 | 127.0 | extracted | met |
+| global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.0123 | | | extracted | met |
+| polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.583 | | | extracted | met |
 | calibration_time (en to done, vout within 5 mV of its settled baseline) | ≤ 2 ms | 1.258 | 1.258 | 1.258 | extracted | met |
 | active_current (vdda + vddd + ibias) | ≤ 3 µA | 1.002 | | | extracted | met |
 | powerdown_current (vdda) | ≤ 50 nA | | | 34.9 | extracted | met |
 | model_agreement | ≤ 20 % | | | | | not built (issue 7) |
 | active_current_stretch | ≤ 1.5 µA | 1.002 | | | extracted | met |
-| single_sector_peak_100pA (stretch) | ≥ 60 mV | 91.6 | 32.0 | 115.7 | extracted | missed at slow_cold (pending: stretch-100pA) |
+| single_sector_peak_100pA (stretch) | ≥ 60 mV | 127.1 | 71.3 | 118.8 | extracted | met |
 
-Run C8, further: the calibrating channel trims to codes 125 / 113 / 134 and
-settles within 0.88 / 0.02 / 1.59 mV (settle_error), cal_fsm's stdcell netlist
-on transistors matches the RTL at every corner (fsm_matches_rtl); at 10 nA it
-peaks at 149.9 / 136.6 / 167.0 mV with err 0. The receptors' vfb at the rst_pr
-fall is within 0.0036 mV of its reset operating point at 1 nA in the whole
-channel (channel_wake_error, ±0.1 mV); a 32-cycle WAKE leaves the code and the
-baseline (0.005 mV) unchanged (wake_long_code, wake_long_baseline). The trim code
-is the same at four flicker release phases (flicker_code_spread 0 LSB, typ). The
-all-eight step with 20, 50 and 100 µs edges gives a global ratio of 0.0054,
-0.0053 and 0.0048 (global_rise); the sectors' rest offsets have σ 2.82 mV over 50
-samples (mc_delta_sigma); the trimmed codes span 73 to 153 and vout − vref after
-release lies within −2.36 to +1.53 mV. The receptor (C_fb 256 fF, Ma 3.7 µm²
-since this landing): A1_eff 35.8 / 35.9 / 34.9, V_off spread σ 0.912 mV over 20
-samples at typ (pr_leak_offset_sigma, ≤ 1). Misses, each in signoff/pending:
-flicker_window_lo −90.1 mV (slow_cold), flicker_window_hi −112.5 mV (fast_hot),
-flicker_window_hi_10nA −80.5 mV, ab_delta_pm_neg −19.25 mV (slow_cold); the
-100 pA stretch peak at slow_cold (32.0 mV; 71.3 in run C6, before the receptor's
-larger capacitors). Run time (scripts/run_times.py): longest run 19.9 minutes
-(≤ 20), longest mc sample 3.54 minutes (≤ 2: over), 330.8 minutes of run wall
-time in all (≤ 180: over; 516.8 in run C6).
+Run C10, further: the calibrating channel settles within 0.88 / 0.02 / 1.59 mV
+of its settled baseline (settle_error), and cal_fsm's stdcell netlist on
+transistors matches the RTL at every corner (fsm_matches_rtl); at 10 nA it peaks
+at 147.8 / 134.3 / 166.9 mV with err 0. The receptors' vfb at the rst_pr fall lies
+within 0.0020 mV of its reset operating point at 1 nA in the whole channel
+(channel_wake_error, ±0.1 mV); a 32-cycle WAKE changes the code by 0 LSB and the
+baseline by -0.002 mV (wake_long_code, wake_long_baseline). The trim code spreads
+by 0 LSB over four flicker release phases (flicker_code_spread, typ). The
+all-eight step with 20, 50 and 100 µs edges gives a global ratio of 0.0065 / 0.0061 / 0.0055
+(global_rise); the sectors' rest offsets have σ 2.82 mV over 50 samples
+(mc_delta_sigma); the trimmed codes span 73 to 153 and vout − vref after release
+lies within -2.36 to +1.53 mV. The receptor's A1_eff is 35.4 / 35.4 / 34.4. Misses,
+each in signoff/pending: flicker_window_lo -89.1 mV (slow_cold), flicker_window_hi
+-110.7 mV (fast_hot), flicker_window_hi_10nA -78.9 mV, ab_delta_pm_neg
+-19.25 mV (slow_cold), pr_leak_offset_sigma 1.016 mV (typ, 20 samples). Run time
+(scripts/run_times.py): longest run 17.4 minutes (≤ 20), longest mc sample
+3.15 minutes (≤ 2: over), 294.3 minutes of run wall time in all (≤ 180: over;
+516.8 in run C6).
 
-Run C6 (a clean clone of 8fdee7c, 2026-12-22) had SIGNOFF FAIL with 95 of 102
-items met: its one miss outside the pending list, the wall-time row
-channel_run_time, was dropped after it (the budget is printed, not gated).
+Earlier runs: C9 (commit d2a3a56) stopped at mc sample 31 in the supply ramp, mended
+after it (design failures); C8 (commit 8a5f939) had exit 0 with a receptor of
+larger capacitors that was not kept (it lost the 100 pA stretch at slow_cold); C6
+(commit 8fdee7c) had SIGNOFF FAIL for the wall-time row channel_run_time, dropped
+after it.
 
 The paragraphs and the project table below are from earlier runs (C3, C4), as each
 says, before the wake clamp, the 10 nA channel rows and the rise-time case.
