@@ -119,8 +119,8 @@ foreach nw 16 32
     let k = k + 1
   end
   let trun = trro + 0.3e-3
-  * 5 us at most a step (the mc bench's SAR run takes 2 us: Newton stalled at a
-  * clk_cmp edge there with 20 us; 2 us cost 7 CPU-minutes here)
+  * 5 us at most a step (2 us cost 7 CPU-minutes here; the time points before
+  * each clk_cmp rise, vpts, are the mc bench's)
   tran 1u $&trun 0 5u uic
   let code = 128
   let bit = 128
