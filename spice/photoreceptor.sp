@@ -2,8 +2,11 @@
 * rst and en are unused inside: rst_b (vdda levels) drives the reset switch,
 * en_b the enables. Level: vout = vfb = vdda - V_SG(Mpi) + V_GS(Nf) - V_SG(Pin)
 * + V_GS(Mfb), two pFET and two nFET drops in weak inversion, so it tracks vdda
-* (vdda - 0.38 to 0.47 V at 1 nA) and no drop moves by more than n*U_T per
-* e-fold of a bias current (R14).
+* (vdda - 0.36 to 0.45 V at 1 nA over the three corners; 0.30 V at ff, 1.32 V,
+* 0 C and 0.51 V at ss, 1.08 V, 70 C) and no drop moves by more than n*U_T per
+* e-fold of a bias current (R14). The drops' densities leave vdda - vout rising
+* about 0.9 mV/K, so vout sits lowest at the slow process, the low supply and
+* the hot end; the level and the vll generator below are set for that corner.
 
 * --- feedback follower and its drain --------------------------------------
 xmfb y vfb pd vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -62,8 +65,11 @@ xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5
 xmpin vss pd s1 vdda sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Pin: senses pd without drawing from it; long for its drop; 10 um2 (0.7 mV);
 * not larger, as its gate loads pd.
-xmnf pn s1 s2 vss sg13_lv_nmos w=2.8u l=4.2u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-* Nf: its W/L sets the level (vdda - vout); 12 um2 (1.1 mV).
+xmnf pn s1 s2 vss sg13_lv_nmos w=2u l=4.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Nf: its W/L sets the level (vdda - vout); 8.4 um2 (1.3 mV). W/L 0.48: as
+* high as vout goes (0.57 V at ss, 1.08 V, 70 C, where the vll generator
+* below runs short) while at ff, 1.32 V, 70 C it stays 0.36 V under vdda, the
+* amplifier's headroom for A1_eff 34 (0.29 V there gave 32.4).
 xmpn pn en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Mpn: Nf's drain cut in power-down, where Mn2 at V_GS = 0 leaks 1 nA at
 * fast_hot; apart from Mpe, as a shared enable stalled the slow_cold start.
@@ -121,7 +127,7 @@ xman vll vfb vout vout sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u p
 * channel draws no more than pA from vout.
 xmus u vbp vdda vdda sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnu u u vout vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=150u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=120u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmnl4 vll nbl vlm vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl5 vlm nbl vln vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl6 vln nbl vlo vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -130,7 +136,14 @@ xmnl7 vlo nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.
 * track vdda - vout over corners (vfb - vll within 60 mV of vdda - vfb at
 * 1 nA); at fixed currents they do not follow the light level. Mus 2.3 nA in,
 * 1.3 nA through Mpl to four mirror units in series; Mus long, as its output
-* resistance loads vout.
+* resistance loads vout. The sink stack needs about 4 U_T under vll: below
+* that it leaves saturation, Mpl's current then follows vll, and Mnu turns
+* the difference into a conductance on vout that takes the amplifier's gain
+* (at ss, 1.08 V, 70 C vll must be 13 mV). Mpl's 120u and Nf's level hold
+* vll at 51 mV there (A1_eff 25.4, still under 34), and the collapse starts
+* where it limits how far vout falls after a flicker release (R28): a
+* generator that could not load vout let vrcp leave the array's window (design
+* failures, photoreceptor, single-sector peak at ss, 1.08 V, 70 C).
 
 * --- power-down -----------------------------------------------------------
 xmpk1 vout en_b pk1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -50,37 +50,37 @@ typ-only row (20 samples).
 ## photoreceptor
 
 Benches benches/photoreceptor.sp and benches/pr_leak.sp (schematic), run once at the six
-crossing corners: `signoff sim signoff/crossings.toml photoreceptor pr_leak --corner
-ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow --samples 0 -j 2` (out folder
-build/xc of the pr worktree, at the commit that adds this section). Rows of signoff/photoreceptor.toml at
-1 nA; X = vdda - vout in reset; top and bottom: the window left at 1 nA in the array's input range
-(0.5 V to vdda - 0.25 V).
+crossing corners and the three sign-off corners on the receptor of issue 14: `signoff sim
+CONFIG photoreceptor pr_leak --corner ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow,typ,slow_cold,fast_hot
+--at ibg=1e-9 --samples 0 -j 8` on 2026-12-23, where CONFIG includes signoff/crossings.toml
+(kept outside the repository). Rows of signoff/photoreceptor.toml at 1 nA; X = vdda - vout in
+reset; top and bottom: the window left at 1 nA in the array's input range (0.5 V to
+vdda - 0.25 V).
 
 | corner | X mV | top / bottom mV | A1_eff | overshoot % | rise us | vfb error mV | V_off mV | tau_adapt s | power-down share nA | rows |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hiv | 408 | 158 / 412 | 35.7 | 0.9 | 82 | 0.000 | 4.47 | 0.88 | 0.019 | pass |
-| ff_hot_lov | 434 | 184 / 146 | 34.2 | 2.8 | 84 | -0.001 | -3.28 | 0.027 | 0.47 | pass |
-| ss_hot | 533 | 283 / 47 | 20.6 | 0.3 | 96 | 0.000 | -2.60 | 0.69 | 0.049 | A1_eff missed |
-| ff_cold | 316 | 66 / 504 | 34.8 | 1.9 | 73 | -0.003 | 2.90 | 0.050 | 0.11 | pass |
-| ss_capfast | 466 | 216 / 114 | 35.1 | 1.3 | 72 | 0.000 | 1.17 | 0.75 | 0.014 | pass |
-| ff_capslow | 376 | 126 / 444 | 34.9 | 1.9 | 98 | -0.002 | 1.04 | 0.032 | 0.54 | pass |
+| ss_cold_hiv | 388 | 138 / 432 | 35.4 | 1.0 | 80 | -0.000 | 4.90 | 1.01 | 0.019 | pass |
+| ff_hot_lov | 414 | 164 / 166 | 34.2 | 2.9 | 83 | -0.000 | -3.19 | 0.027 | 0.52 | pass |
+| ss_hot | 511 | 261 / 69 | 25.4 | 0.6 | 104 | 0.000 | -1.22 | 0.58 | 0.052 | A1_eff missed |
+| ff_cold | 299 | 49 / 521 | 34.4 | 2.0 | 71 | -0.004 | 2.87 | 0.051 | 0.11 | pass |
+| ss_capfast | 446 | 196 / 134 | 35.1 | 1.4 | 70 | -0.000 | 0.06 | 0.79 | 0.014 | pass |
+| ff_capslow | 355 | 105 / 465 | 34.7 | 2.0 | 97 | 0.000 | 0.91 | 0.032 | 0.58 | pass |
+| typ | 404 | 154 / 296 | 35.4 | 1.3 | 83 | 0.000 | 1.43 | 0.17 | 0.078 | pass |
+| slow_cold | 446 | 196 / 134 | 35.4 | 0.9 | 82 | -0.000 | -0.77 | 0.98 | 0.014 | pass |
+| fast_hot | 355 | 105 / 465 | 34.3 | 2.9 | 83 | -0.000 | 0.98 | 0.027 | 0.58 | pass |
 
-ss_hot misses pr_a1_eff (20.6 against 34): X rises with temperature (about 0.9 mV/K, from the
-current densities of the level chain), so vout sits at 0.55 V at 1.08 V and 70 C, Man's drain
-node must be 14 mV above vss, the sink under it enters triode and loads vout (the amplifier's gain
-falls). Not mended in this cut; the levers are in the design failures note (photoreceptor, second
-round). ff_cold leaves 66 mV above vout at 1 nA and none at 10 nA (vout 1.069 V against 1.07 V),
-for the same slope. At 100 pA (printed) vfb is -20 mV (ff_hot_lov), -54 mV (ff_cold) and -28 mV
-(ff_capslow) from its final value at the rst_pr fall: the 100 pA wake at fast MOS (1.5-1.7 ms).
+ss_hot misses pr_a1_eff (25.4 against 34): X rises with temperature (about 0.9 mV/K, from the
+level chain's densities), so vout sits at 0.57 V at 1.08 V and 70 C, Man's drain vll would have
+to sit at 13 mV, and the sink under it, at 51 mV, is out of saturation and loads vout (the
+amplifier's gain falls). The binding single-sector row holds there: the calibrating channel at
+ss, 1.08 V, 70 C peaks at 74.8 mV (row single_sector_peak_slow_hot, at least 60; bench run of
+2026-12-23), and its settle error of 7.7 mV, from the readout's V_off at that crossing, keeps
+calibration_time from holding (pending). Attempts and their figures: design failures,
+photoreceptor, single-sector peak at ss, 1.08 V, 70 C. ss_cold_hiv's V_off of 4.90 mV is 0.1 mV
+inside its limit. ff_cold leaves 49 mV above vout at 1 nA and none at 10 nA, for the same slope.
 ss_capfast and ff_capslow give the slow_cold and fast_hot levels: the cap corner moves C_fb and
-C_in together.
-
-After C_fb, C_in and Ma grew by 40 % and the park stack's inner nodes got wire loads (design
-failures, photoreceptor: V_off spread, attempt 1, and crossing ss_cold_hiv), the photoreceptor deck
-runs through at ss_cold_hiv again (`signoff sim signoff/crossings.toml photoreceptor pr_leak
---corner ss_cold_hiv --at ibg=1e-9 --samples 0 -j 2`): every row met, A1_eff 36.13, overshoot
-0.32 %, rise 109 us, vfb error 0.0008 mV, tau_adapt 1.04 s, power-down share 0.019 nA, V_off
-3.55 mV. The other five crossings were not rerun on these sizes.
+C_in together. pr_loop at typ, slow_cold, fast_hot and ss_hot: phase margin at least 72.3 deg,
+gain margin at least 51.7 dB (same day).
 ## readout, mirror, trim DAC and bias
 
 Run: `signoff sim signoff/crossings.toml readout_loop ro_vfb2 ro_isum ro_loop mirror trim_dac

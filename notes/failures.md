@@ -182,7 +182,8 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
 - Open, crossings: the level chain's densities give X = vdda - vout a PTAT slope of about
   0.9 mV/K (0.53 V at ss_hot, 0.32 V at ff_cold), so at ss_hot vout is 0.55 V, Man's drain must
   sit 14 mV above vss, its sink goes to triode and loads vout: A1_eff 20.6. Lever: balance the
-  chain's current densities (pFETs sparser, Nf denser) or a third pair.
+  chain's current densities (pFETs sparser, Nf denser) or a third pair. Sizing alone proved
+  weaker than that: the section on the single-sector peak at ss, 1.08 V, 70 C, below.
 
 - nFET-input amplifier (first cut): vout sat at 0.10-0.24 V at fast_hot (sg13_lv nFET V_GS at
   10 nA is 0.13 V at tt, 0.20 V at ss and 0.035 V at ff 70 C), the cascode had under 100 mV, the
@@ -214,6 +215,64 @@ unless stated; typ / slow_cold / fast_hot), out folders under build/ of the pr w
   in signoff/pending.
 - Readout replica sink as a bare NU at V_DS 0.6-0.9 V sank about 20 % too much (vref 7-17 mV
   above vout). Fix: an NU cascode on vcas over the sink.
+
+### Single-sector peak at ss, 1.08 V, 70 C (issue 14; rows single_sector_peak_slow_hot, pr_a1_eff)
+
+Figures from `signoff sim` runs of 2026-12-23 (the channel at `--corner slow_cold --at
+temp=70`, i.e. ss, 1.08 V, 70 C with the slow corner's passives, written ss_hot below; the
+photoreceptor, pr_leak, pr_loop and flicker benches, the crossing corners from a configuration
+kept outside the repository), unless a hand run is named. typ / slow_cold / fast_hot.
+
+- The miss, on the netlist of run C10: channel at ss_hot, peak 49.5 mV (at least 60), code
+  117, err 0. Cause, by a hand change: with the vll generator's sink stack replaced by an ideal
+  1.3 nA source (vll free to go below vss) the photoreceptor bench gave A1_eff 36.0 at ss_hot
+  (20.6 with the stack) and the channel peaked at 145.9 mV. The whole loss is the stack out of
+  saturation (vll 32 mV) loading vout through Mnu; vrcp at 0.546 V costs the +10 % step nothing.
+  The same run's settle error is 7.7 mV, so calibration_time does not hold there either: the
+  readout's V_off at that crossing (8.2 mV; crossing-readout-ss_hot), not looked into here.
+- Why sizing of the level chain cannot simply remove the 0.9 mV/K slope of X = vdda - vout: for
+  four weak-inversion drops each falls as (V_ext - V_GS)/T, so X's slope is (X - X_ext)/T with
+  X_ext about 0.13 V (from the drops' measured slopes at ss, 0 and 70 C: Mpi -0.73, Pin -0.51,
+  Nf -0.96, Mfb -1.23 mV/K). A density change moves X and its slope together; a uniform shift
+  trades the slow-hot bottom for the fast-hot top (flicker headroom, above).
+- Attempt 1, the generator decoupled from vout: Mnu as a pFET source follower (10u/1u, gate on
+  vout), and Man's well on vdda (without it A1_eff fell to 33.1 at fast_hot: Man's channel was
+  0.085 of the 0.30 nS on vout there, op runs with vout and vfb forced). Photoreceptor bench
+  A1_eff 36.7 / 36.9 / 34.8, 36.6 at ss_hot, every row met, V_off -1.3 / -1.9 / +1.4 mV.
+  Not kept: the generator's collapse had also been limiting how far vrcp falls after a release
+  at the flicker's crest and a -10 % global step. Decoupled, vrcp fell to 0.43 V at typ
+  (flicker_window_lo -71.5 mV, +1.6 before) and, with the follower's well on vdda, to 0.29 V at
+  slow_cold, out of the array's window: flicker_global_ratio 0.569 (at most 0.25; 0.083 before).
+  With the well on u the slow_cold run stopped (timestep too small on ibias at 9.2 us). A
+  five-transistor follower buffering vout for Mnu gave the same A1_eff at fast_hot (33.1) and a
+  power-down share of 0.95 nA (at most 0.75).
+- Attempt 2, the set point raised: Nf 1.1u/11u and Mpl 0.15u/60u, X 70 mV lower at typ and 88
+  mV at fast_hot. ss_hot A1_eff 34.8; flicker_window_lo +24 mV at typ, -75.7 at slow_cold. Not
+  kept: at fast_hot vout sat 0.29 V under vdda, A1_eff 32.4 (at least 34), 28.9 at ff_cold, and
+  the fast_hot rel = 1 flicker run stopped (timestep too small on ibias at 48 us).
+- Attempt 3, the set point shaped over process by short-channel devices, whose V_GS spreads more
+  over process: Nf 10u/0.13u with Mnu 10u/0.3u (X 60 mV lower at ss_hot, 24 mV higher at
+  fast_hot): channel peak 102.5 mV at ss_hot and every channel row met at the three corners
+  (peaks 125.0 / 114.4 / 126.9 mV, 116.5 at slow_cold and 100 pA), but pr_dc_spread 6.2 mV at
+  typ (at most 4.7: a 0.13 um device's length spread). Four 30u/0.13u in series kept the shaping
+  at a spread of 2.6 mV but moved slow_cold by -89 mV: V_off 4.0 mV there (hand run with a
+  wider ramp; the bench's +-6 mV ramp found no crossing, so the row was unmeasured) and A1_eff
+  28.0 at ss_cold_hiv (Mus left with 141 mV); a short Mnu stack (4 x 40u/0.13u) that mended
+  V_off took slow_cold's A1_eff to 30.0. Not kept.
+- Kept: the chain's own two levers, sized for ss_hot: Nf 2u/4.2u (W/L 0.48 for 0.67: vout 20 mV
+  higher) and Mpl 0.15u/120u (for 150u: the generator's drop 20-30 mV smaller), so vll sits at
+  51 mV at ss_hot and the collapse still starts close to where it did at typ and slow_cold (Mpl
+  at 100u alone gave flicker_window_lo -9.2 mV at typ). Channel peak 74.8 mV at ss_hot;
+  125.7 / 116.7 / 126.0 mV, 127.0 / 97.1 / 117.7 at 100 pA, 146.4 / 133.5 / 155.8 at 10 nA;
+  photoreceptor A1_eff 35.4 / 35.4 / 34.3, 25.4 at ss_hot; V_off 1.43 / -0.77 / 0.98 mV, 4.90
+  at ss_cold_hiv (limit 5); pr_leak_offset_sigma 0.89 / 1.23 / 0.76 mV; pr_dc_spread 3.16 mV;
+  flicker_window_lo +6.2 mV at typ, -82.1 at slow_cold; flicker_window_hi about 10 mV further
+  out at each corner (-98.0 / -44.1 / -120.5 mV; -89.6 at slow_cold and 10 nA);
+  flicker_global_ratio at most 0.063.
+- Still open: pr_a1_eff at ss_hot, 25.4 (at least 34; crossing). The generator cannot follow
+  the ideal vll = 2 vfb - vdda there (13 mV); the levers left are a level X with a smaller
+  temperature slope than four weak-inversion drops give, or a floor on vrcp at the array's
+  window that is not the generator's collapse, so that the generator can be decoupled.
 
 ## fa_ota, antibump, mirror
 
