@@ -45,12 +45,13 @@ vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
 * nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck, through
 * 2 kOhm as a flop's output drives it; the first run's one falls in WAKE and is
-* not read. Bench-only time points 2 us to 0.5 us before each rising edge: with
-* longer steps up to the edge, Newton stalled on ibias there in 6 of 50 samples
-* ("timestep too small"), with them it runs
+* not read. Bench-only time points from 0.3 us before to 1.2 us after each rising
+* edge, every 0.5 us: with longer steps up to the edge Newton stalled on ibias there
+* ("timestep too small"; 6 of 50 samples with no points, then samples 20 and 29 of
+* issue 14's receptor with points from 2 us to 0.5 us before the edge)
 vck clk_s 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} {nck})
 rck clk_s clk_cmp 2k
-vpts npts 0 pulse(0 1 {tck-2u} 0.5u 0.5u 0.5u {2*tcyc} {nck})
+vpts npts 0 pulse(0 1 {tck-0.3u} 0.5u 0.5u 0.5u {2*tcyc} {nck})
 rpts npts 0 1meg
 vc0 code0 0 pwl(0 {c0*vddd} 1 {c0*vddd})
 vc1 code1 0 pwl(0 {c1*vddd} 1 {c1*vddd})
@@ -114,8 +115,10 @@ cout vout 0 1p
 .include spice/specring.sp
 * 1 fF from every node (far below any node's own) and abstol 1e-14: without them
 * Newton stalls in the bias block's start-up after en ("timestep too small" on ibias).
-* KLU: the same figures as the default sparse solver on sample 1, in 9 % less time
-.option klu cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
+* The default sparse solver, not KLU: with KLU three of 50 samples stopped ("timestep
+* too small" on ibias: in the supply ramp, in the SAR run and at its operating point),
+* and all three ran with the default solver (design failures, photoreceptor, issue 14).
+.option cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
 
 .control
 * the same times as the .param lines above

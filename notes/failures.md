@@ -269,6 +269,14 @@ kept outside the repository), unless a hand run is named. typ / slow_cold / fast
   flicker_window_lo +6.2 mV at typ, -82.1 at slow_cold; flicker_window_hi about 10 mV further
   out at each corner (-98.0 / -44.1 / -120.5 mV; -89.6 at slow_cold and 10 nA);
   flicker_global_ratio at most 0.063.
+- Bench, mc deck on the kept receptor: run C11 (a clean clone of bbdf65e) lost three of 50
+  samples to "timestep too small" on ibias: sample 4 in the supply ramp (6.8 us), sample 20 at
+  a clk_cmp rise of the SAR run, sample 21 at the SAR run's operating point. Hand runs of those
+  samples without KLU ran all three; the 50 samples without KLU then lost sample 29 at a
+  clk_cmp rise (0.285 ms). With the bench-only time points moved from 2-0.5 us before each
+  clk_cmp rise to 0.3 us before to 1.2 us after it, samples 20 and 29 ran in hand runs and
+  all 50 ran (signoff sim mc --samples 50, 23.5 minutes on eight cores; 23.0 without the
+  moved points). Kept: the default solver and the moved points.
 - Still open: pr_a1_eff at ss_hot, 25.4 (at least 34; crossing). The generator cannot follow
   the ideal vll = 2 vfb - vdda there (13 mV); the levers left are a level X with a smaller
   temperature slope than four weak-inversion drops give, or a floor on vrcp at the array's
