@@ -33,8 +33,8 @@ First round: the plan
     a1_eff beside cap_ratio; readout_loop prints a2_eff.
 :Rows: pr_a1_eff, pr_divider_gain, ro_a2_eff, single_sector_peak_slow_hot
 :Status: (run C4) met: A1_eff 34.4-35.4 (pr_a1_eff, at least 34), A2_eff 16.4-17.5. At ss, 1.08 V,
-    70 C (issue 14) A1_eff is 25.4 (pending: crossing-photoreceptor-ss_hot) and the single-sector
-    peak 74.8 mV (single_sector_peak_slow_hot; bench runs of 2026-12-23).
+    70 C (issue 14) A1_eff is 25.4 (bench run; pending: crossing-photoreceptor-ss_hot) and the
+    single-sector peak 74.8 mV (single_sector_peak_slow_hot, run C12).
 
 :R3: *Global rejection on nominal devices.* With all eight sectors stepped, the plan's tails moved
     about 2 % per 75 mV of common mode and vavg trailed the receptors by microseconds, so the
@@ -198,9 +198,9 @@ Second round: the first cut
     the followers' drains at vt. Leak balances (benches/pr_leak.sp, benches/ro_vfb2.py) stand in
     for transients and operating points, which gave wrong answers on these nodes (design failures).
 :Rows: pr_leak_offset, pr_leak_offset_sigma, ro_voff, settle_error, calibration_time
-:Status: (run C9) partly: receptor V_off spread σ 1.016 mV over 20 samples at typ (≤ 1: unmet,
-    pending; an attempt that met it cost the 100 pA stretch peak at slow_cold and was not kept,
-    design failures); (run C4) receptor V_off 1.0-1.33 mV, τ ≥ 26.5 ms; readout V_off −0.42 to
+:Status: (run C12) receptor V_off spread σ 0.888 mV over 20 samples at typ (met); 1.23 mV at
+    slow_cold in a bench run, over the plan's every-corner budget (pending:
+    budget-voff-sigma-slow_cold); (run C4) receptor V_off 1.0-1.33 mV, τ ≥ 26.5 ms; readout V_off −0.42 to
     1.86 mV, τ ≥ 22.8 ms; settle_error ≤ 1.6 mV; calibration_time 1.258 ms at every corner.
 
 :R16: *Trim range at fast_hot.* The nFET bias lines gave 16 nA for 10 and the isum mirror a gain

@@ -41,47 +41,58 @@ of the specification not built yet. Other targets: `make corners`, `make mc`,
 
 ## Results
 
-Run C10: `bash .ci/run` on a clean clone of commit 33f46ea on 2026-12-23, this
-machine, 8 cores, empty HOME, shared/ read-only, 39 minutes: exit 0; SIGNOFF
+Run C12: `bash .ci/run` on a clean clone of commit df9a21e on 2026-12-23, this
+machine, 8 cores, empty HOME, shared/ read-only, 42 minutes: exit 0; SIGNOFF
 PASS fa_ab_array; SIGNOFF OPEN specring, every miss on the pending list
 (signoff/pending), and the circuit fault caught. Every channel, mc, flicker and
 power-down run simulates the drawn fa_ab_array from its extraction (capacitance
 only) and every other block from its schematic: "extracted" below (signoff's
 report calls such figures "schematic", since not every cell is drawn). Corners:
-typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
+typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C);
+slow_hot (ss, 1.08 V, 70 C, the slow corner's passives) is run for the
+single-sector row alone.
 
-| specification row | limit | typ | slow_cold | fast_hot | view | status |
-|---|---|---|---|---|---|---|
-| single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 125.7 | 116.7 | 127.0 | extracted | met |
-| global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.0123 | | | extracted | met |
-| polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.583 | | | extracted | met |
-| calibration_time (en to done, vout within 5 mV of its settled baseline) | ≤ 2 ms | 1.258 | 1.258 | 1.258 | extracted | met |
-| active_current (vdda + vddd + ibias) | ≤ 3 µA | 1.002 | | | extracted | met |
-| powerdown_current (vdda) | ≤ 50 nA | | | 34.9 | extracted | met |
-| model_agreement | ≤ 20 % | | | | | not built (issue 7) |
-| active_current_stretch | ≤ 1.5 µA | 1.002 | | | extracted | met |
-| single_sector_peak_100pA (stretch) | ≥ 60 mV | 127.1 | 71.3 | 118.8 | extracted | met |
+| specification row | limit | typ | slow_cold | fast_hot | slow_hot | view | status |
+|---|---|---|---|---|---|---|---|
+| single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 125.7 | 116.8 | 126.0 | 74.8 | extracted | met |
+| global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.0124 | | | | extracted | met |
+| polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.570 | | | | extracted | met |
+| calibration_time (en to done, vout within 5 mV of its settled baseline) | ≤ 2 ms | 1.258 | 1.258 | 1.258 | does not hold | extracted | met at the three corners; unmet at slow_hot (pending) |
+| active_current (vdda + vddd + ibias) | ≤ 3 µA | 1.003 | | | | extracted | met |
+| powerdown_current (vdda) | ≤ 50 nA | | | 34.9 | | extracted | met |
+| model_agreement | ≤ 20 % | | | | | | not built (issue 7) |
+| active_current_stretch | ≤ 1.5 µA | 1.003 | | | | extracted | met |
+| single_sector_peak_100pA (stretch) | ≥ 60 mV | 127.0 | 97.1 | 117.7 | not run | extracted | met |
 
-Run C10, further: the calibrating channel settles within 0.88 / 0.02 / 1.59 mV
+At slow_hot the single-sector row is the project's row single_sector_peak_slow_hot;
+the same run's settle error is 7.7 mV (at most 5), from the readout's V_off at that
+crossing, so calibration_time does not hold there (pending:
+crossing-channel-ss_hot-settle, crossing-readout-ss_hot). The receptor's A1_eff
+there is 25.4 (at least 34; bench run, pending: crossing-photoreceptor-ss_hot).
+
+Run C12, further: the calibrating channel settles within 0.88 / 0.02 / 1.60 mV
 of its settled baseline (settle_error), and cal_fsm's stdcell netlist on
 transistors matches the RTL at every corner (fsm_matches_rtl); at 10 nA it peaks
-at 147.8 / 134.3 / 166.9 mV with err 0. The receptors' vfb at the rst_pr fall lies
-within 0.0020 mV of its reset operating point at 1 nA in the whole channel
+at 146.4 / 133.5 / 155.8 mV with err 0. The receptors' vfb at the rst_pr fall lies
+within 0.0033 mV of its reset operating point at 1 nA in the whole channel
 (channel_wake_error, ±0.1 mV); a 32-cycle WAKE changes the code by 0 LSB and the
-baseline by -0.002 mV (wake_long_code, wake_long_baseline). The trim code spreads
+baseline by -0.003 mV (wake_long_code, wake_long_baseline). The trim code spreads
 by 0 LSB over four flicker release phases (flicker_code_spread, typ). The
-all-eight step with 20, 50 and 100 µs edges gives a global ratio of 0.0065 / 0.0061 / 0.0055
-(global_rise); the sectors' rest offsets have σ 2.82 mV over 50 samples
+all-eight step with 20, 50 and 100 µs edges gives a global ratio of 0.0064 / 0.0060 / 0.0054
+(global_rise); the sectors' rest offsets have σ 2.95 mV over 50 samples
 (mc_delta_sigma); the trimmed codes span 73 to 153 and vout − vref after release
-lies within -2.36 to +1.53 mV. The receptor's A1_eff is 35.4 / 35.4 / 34.4. Misses,
-each in signoff/pending: flicker_window_lo -89.1 mV (slow_cold), flicker_window_hi
--110.7 mV (fast_hot), flicker_window_hi_10nA -78.9 mV, ab_delta_pm_neg
--19.25 mV (slow_cold), pr_leak_offset_sigma 1.016 mV (typ, 20 samples). Run time
-(scripts/run_times.py): longest run 17.4 minutes (≤ 20), longest mc sample
-3.15 minutes (≤ 2: over), 294.3 minutes of run wall time in all (≤ 180: over;
-516.8 in run C6).
+lies within -2.32 to +1.48 mV. The receptor's A1_eff is 35.4 / 35.4 / 34.3 and its
+V_off spread 0.888 mV over 20 samples at typ (pr_leak_offset_sigma). Misses, each in
+signoff/pending: flicker_window_lo -82.1 mV (slow_cold), flicker_window_hi
+-120.5 mV (fast_hot), flicker_window_hi_10nA -89.6 mV, ab_delta_pm_neg
+-19.25 mV (slow_cold). Run time (scripts/run_times.py): longest run 16.3 minutes
+(≤ 20), longest mc sample 3.51 minutes (≤ 2: over), 324.8 minutes of run wall time
+in all (≤ 180: over).
 
-Earlier runs: C9 (commit d2a3a56) stopped at mc sample 31 in the supply ramp, mended
+Earlier runs: C11 (commit bbdf65e, the receptor of issue 14) lost mc samples 4, 20
+and 21 to solver stops, mended in the mc deck after it (design failures); C10 (commit
+33f46ea) had exit 0 on the receptor before issue 14, whose single-sector peak at slow_hot
+was 49.5 mV in a bench run; C9 (commit d2a3a56) stopped at mc sample 31 in the supply ramp, mended
 after it (design failures); C8 (commit 8a5f939) had exit 0 with a receptor of
 larger capacitors that was not kept (it lost the 100 pA stretch at slow_cold); C6
 (commit 8fdee7c) had SIGNOFF FAIL for the wall-time row channel_run_time, dropped
