@@ -46,9 +46,8 @@ vrr rst_ro 0 pwl(0 {vddd} {trro} {vddd} {trro+10n} {vddd*(1-trro_on)})
 * nck comparator evaluations (clk_cmp high a cycle, low a cycle) from tck, through
 * 2 kOhm as a flop's output drives it; the first run's one falls in WAKE and is
 * not read. Bench-only time points from 0.3 us before to 1.2 us after each rising
-* edge, every 0.5 us: with longer steps up to the edge Newton stalled on ibias there
-* ("timestep too small"; 6 of 50 samples with no points, then samples 20 and 29 of
-* issue 14's receptor with points from 2 us to 0.5 us before the edge)
+* edge, every 0.5 us: with longer steps up to the edge Newton stalls on ibias there
+* in some samples ("timestep too small"; design failures, Clock input and photoreceptor)
 vck clk_s 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} {nck})
 rck clk_s clk_cmp 2k
 vpts npts 0 pulse(0 1 {tck-0.3u} 0.5u 0.5u 0.5u {2*tcyc} {nck})
@@ -115,9 +114,8 @@ cout vout 0 1p
 .include spice/specring.sp
 * 1 fF from every node (far below any node's own) and abstol 1e-14: without them
 * Newton stalls in the bias block's start-up after en ("timestep too small" on ibias).
-* The default sparse solver, not KLU: with KLU three of 50 samples stopped ("timestep
-* too small" on ibias: in the supply ramp, in the SAR run and at its operating point),
-* and all three ran with the default solver (design failures, photoreceptor, issue 14).
+* The default sparse solver, not KLU: with KLU some samples stop ("timestep too small"
+* on ibias) that run with the default solver (design failures, photoreceptor).
 .option cshunt=1e-15 abstol=1e-14 itl1=1000 itl6=1000
 
 .control
