@@ -6,8 +6,8 @@ cells that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
 1. benches/channel.sp: the analog core on transistors with cal_fsm's RTL in
    Icarus (d_cosim, build/cal_fsm.vvp from make fsm-model), a transient from
-   power-down through the wake-up and calibration to a +10 % step on sector 0
-   at 2.0 ms, to 2.9 ms;
+   power-down through the wake-up and calibration to a step on sector 0 at
+   2.0 ms (+10 %, or the row's step: at = {step = -0.1} for -10 %), to 2.9 ms;
 2. the settled post-trim baseline (design review table, case 1 and R15):
    vout once the readout's adaptive element has carried vfb2's leakage, that
    is vfb2 at 1.9 ms plus the readout's settled V_off from its leak balance
@@ -97,7 +97,7 @@ def deck(rdir, root, header, netlist, name, body, params="", options="", edit=No
         f.write(".include %s\n" % os.path.join(root, "spice", "specring.sp"))
         f.write(text)
         f.write(params)
-        for name in ("ibg", "tclk_edge"):
+        for name in ("ibg", "tclk_edge", "step"):
             if os.environ.get("SIGNOFF_" + name.upper()):
                 f.write("\n.param %s=%s\n" % (name, os.environ["SIGNOFF_" + name.upper()]))
         f.write("\n.end\n")
