@@ -282,6 +282,78 @@ kept outside the repository), unless a hand run is named. typ / slow_cold / fast
   temperature slope than four weak-inversion drops give, or a floor on vrcp at the array's
   window that is not the generator's collapse, so that the generator can be decoupled.
 
+### -10 % single-sector step at ss, 1.08 V, 70 C (issue 17; row single_sector_peak_neg_slow_hot)
+
+Figures from `signoff sim` runs of 2026-12-23/24 on the extracted array (channel, flicker) or
+the schematic (photoreceptor, pr_leak; crossing corners from signoff/crossings.toml), unless a
+hand run is named; ss_hot is ss, 1.08 V, 70 C with the slow corner's passives. X = vdda - vout
+at 1 nA, G = vout - vll (the vll generator's drop), typ / slow_cold / fast_hot.
+
+- The miss, on commit 17e2a48: the channel at ss_hot, -10 % on sector 0, peak 49.6 mV (at
+  least 60; the +10 % step 74.8 mV); 135.7 mV at 100 pA, 97.3 mV at 10 nA. Cause: vrcp rests
+  at 0.568 V with vll at 51 mV; a -10 % step drives vll into the sink stack's collapse, where
+  Mnu turns the stack's lost current into current into vout. A hand sweep of Mpl's length at
+  ss_hot (photoreceptor bench deck, -10 % step read 0.6 ms after it): vll at rest 51 / 84 /
+  106 / 141 / 171 / 197 mV gave steps of -66.9 / -72.4 / -78.8 / -90.6 / -101.3 / -109.9 mV
+  (A1_eff 35 would give about -126). A -10 % step needs vll at rest near 0.15 V there.
+- The same weakness at a sign-off corner, found on the way: slow_cold, 100 pA, -10 % gave
+  49.1 mV on commit 17e2a48 (channel, --at ibg=1e-10 --at step=-0.1; vrcp rests at 0.531 V,
+  vll 74 mV). No row runs -10 % at 100 pA.
+- Not kept 1, Mpl alone (0.15u/40u): vll 107 mV at ss_hot, step -78.7 mV, A1_eff 33.6; the
+  floor fell everywhere: flicker_window_lo at typ -17.2 mV (+6.2 before), slow_cold -102.5.
+- Not kept 2, Nf in its own p-well (2u/4.2u, bulk on s2): the body effect had made X fall with
+  vdda; without it X rose 120-160 mV (630 mV at ss_hot) and fell by 29 mV from 1.08 to 1.32 V
+  at ff (59 mV on the substrate). A narrow Nf near moderate inversion then brought X down and
+  shrank its spread over process and temperature: two fingers of 0.15u/44u gave X 444 / 406 /
+  403 / 401 mV at ss_hot / typ / slow_cold / fast_hot, 365-434 mV at the crossings (299-511
+  before).
+- Not kept 3, that Nf with Mnu built the same way (two 0.15u/20u fingers in their own p-well
+  on vout) and Mpl 0.15u/160u, so that G follows X: step at ss_hot -104.5 mV, A1_eff 35.1
+  there and at least 34.4 at every crossing, V_off -3.4 to +4.9 mV; but flicker_window_lo at
+  typ -9.5 mV. G at typ was as before (437 mV); Mnu's substrate body effect, which had raised
+  G as vout falls and so sharpened the floor, was gone.
+- Not kept 4, the level 13 mV higher at typ (Nf two 0.15u/56u) and Mpl 0.15u/200u (G 456 mV
+  at typ): flicker_window_lo +5.5 mV at typ and step -102.7 mV at ss_hot, but the generator
+  stood 29 and 57 mV over X at slow_cold and ss_cold_hiv, where Ma conducts 0.2 pS, and
+  pr_leak found V_off outside its +-6 mV ramp there.
+- Tried on operating points only (no bench): Mnu on the substrate (0.15u-3u wide) put G at
+  ss_hot 50-100 mV over typ's; Mpl as two weak pFETs in their own wells put it 3 mV under
+  typ's but 50 mV over it at slow_cold and ss_cold_hiv and 95 mV under it at ff_hot_lov.
+- Kept: attempt 4 with Msw 0.17u wide (0.15u): at 3 % per 10 mV, Man's pull at the
+  generator's 30-80 mV over X meets the wider overlap's push. The two p-wells went in first as
+  the kit's isolbox (ring at vdda): its diodes stopped the photoreceptor bench's power-up at
+  ss_cold_hiv (timestep too small in xisonf at 24.7 us) and mc sample 35 (at 0.19 ms), and
+  leak 2-8 pA at 70 C; they stand in the netlist as the wells' junction capacitance to the ring
+  (190 fF on s2, 70 fF on vout, to vdda), a plain load as the wire estimates are. The same
+  capacitance to vss stopped nothing but, with the ring tied to its well (60 fF and 25 fF to the
+  substrate), left vrcp at 0.92 V at 1.9 ms at slow_cold and 100 pA (vfb 0.62 V) and the
+  single-sector peak there at 43.6 mV: with s2 on vss the amplifier's input starts on while the
+  supply ramps. The photoreceptor bench's en edges went from 10 to 100 ns: with 10 ns the
+  ss_cold_hiv run stopped 4.7 us after en (timestep too small on vbp). On the kept netlist:
+  V_off 0.68 / 1.38 / -0.12 mV, -0.61 at ss_hot, 3.90 at ss_cold_hiv, -3.83 at ff_hot_lov
+  (4.90 and -3.19 before); X 392 / 392 / 384 mV, 429 at ss_hot, 352-414 at the other
+  crossings; vll 145 mV at ss_hot; A1_eff 35.5 / 35.2 / 34.6, 35.0 at ss_hot, 34.2 at
+  ss_cold_hiv (notes/crossings.md). Hand runs of the photoreceptor deck, -10 % steps: -114.4 /
+  -104.7 / -125.7 mV, -102.6 at ss_hot. Channel at slow_cold: +10 % 115.7 mV, -10 % 136.6 mV;
+  at 100 pA +10 % 118.8 mV, -10 % 119.9 mV (49.1 before); at ss_hot: -10 % 112.4 mV, +10 %
+  138.9 mV. pr_leak_offset_sigma 0.696 / 1.355 / 0.603 mV and pr_dc_spread 2.58 / 2.52 / 2.75
+  mV (20 samples each); pr_loop phase margin at least 67.8 deg.
+- What it cost: vrcp rests 54 mV higher at slow_cold, so the top of the array's window comes
+  closer there: flicker_window_hi at slow_cold -64.7 mV (-44.1 in run C12),
+  flicker_window_hi_10nA -128.9 mV (-89.6), and the 10 nA single-sector peak at slow_cold
+  PEAK10N; at typ flicker_window_hi -107.4 mV (-98.0). flicker_window_lo at slow_cold -74.2
+  mV (-82.1), flicker_window_hi at fast_hot -111.1 mV (-120.5), flicker_window_lo at typ
+  +5.6 mV (+6.2); flicker bench with steps of 10 us at most (below).
+- Bench, flicker deck: with steps of 20 us at most, the slow_cold 10 nA run on a netlist with
+  both wells' capacitance to vss stopped at 0.31 ms
+  (timestep too small on ibias), where the receptors' wake clamps switch; steps of 10 us at
+  most run every case, and moved the 1 nA window figures by 0.5 mV at most.
+- Still open, at the crossing only: -10 % at ss_hot and 100 pA, 57.4 mV (135.7 before, when
+  vrcp sat on the collapsed generator at 0.43 V, under the array's window; +10 % there 83.4
+  mV): vrcp rests at 0.543 V with vll at 56 mV, the place that slow_cold at 100 pA held
+  before. A floor low enough for it at ss_hot would let vrcp fall out of the array's window at
+  typ after a flicker release (attempts 1 and 3).
+
 ## fa_ota, antibump, mirror
 
 - Antibump outer devices 1u x 10u against middle 3.2u x 2u: alpha 1.7-2.2 (the lv nFET's current
