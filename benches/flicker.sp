@@ -76,10 +76,7 @@ cout vout 0 1p
 
 .control
 save v(vdda) v(vout) v(xdut.vrcp0) v(xdut.vrcp1) v(xdut.vavg)
-* steps of 10 us at most: with 20 us the slow_cold 10 nA run stopped at 0.31 ms
-* ("timestep too small" on ibias) where the receptors' wake clamps switch; the
-* 1 nA figures moved by 0.5 mV at most
-tran 2u 32m 0 10u uic
+tran 2u 32m 0 20u uic
 
 * ripple, one flicker period before the steps
 meas tran vmax max v(vout) from=6m to=16m

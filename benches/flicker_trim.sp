@@ -39,13 +39,11 @@ vrp rst_pr 0 pwl(0 {vddd} {trpr} {vddd} {trpr+10n} 0)
 * the readout stays in reset: the run ends with the SAR, before HOLD
 vrr rst_ro 0 {vddd}
 * eight comparator evaluations (clk_cmp high a cycle, low a cycle) through 2 kOhm
-* as a flop's output drives it; time points from 0.3 us before to 1.2 us after
-* each rising edge, as in the mc deck's SAR run (Newton stalled on ibias there
-* without them; with points from 2 us to 0.5 us before the edge the receptor
-* of issue 17 stalled at the second edge)
+* as a flop's output drives it; time points 2 us to 0.5 us before each rising
+* edge, as in the mc deck's SAR run (Newton stalled on ibias there without them)
 vck clk_s 0 pulse(0 {vddd} {tck} 5n 5n {tcyc-5n} {2*tcyc} 8)
 rck clk_s clk_cmp 2k
-vpts npts 0 pulse(0 1 {tck-0.3u} 0.5u 0.5u 0.5u {2*tcyc} 8)
+vpts npts 0 pulse(0 1 {tck-2u} 0.5u 0.5u 0.5u {2*tcyc} 8)
 rpts npts 0 1meg
 * code lines at 8'h80; the control block gives each its SAR values
 vc0 code0 0 pwl(0 0 1 0)

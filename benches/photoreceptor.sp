@@ -23,11 +23,8 @@ photoreceptor bench: levels, wake, steps, flicker, adaptation, power-down
 
 vdd vdda 0 {vdd}
 vbias vbias 0 {vdd}
-* en edges of 100 ns: with 10 ns the run at ss, 1.32 V, 0 C stopped 4.7 us
-* after en on the receptor with Nf and Mnu in their own p-wells ("timestep too
-* small" on vbp)
-ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+100n} {en1*vddd})
-venb en_b 0 pwl(0 {(1-en0)*vdd} {ten} {(1-en0)*vdd} {ten+100n} {(1-en1)*vdd})
+ven en 0 pwl(0 {en0*vddd} {ten} {en0*vddd} {ten+10n} {en1*vddd})
+venb en_b 0 pwl(0 {(1-en0)*vdd} {ten} {(1-en0)*vdd} {ten+10n} {(1-en1)*vdd})
 vrst rst 0 pwl(0 {rst0*vddd} {trel} {rst0*vddd} {trel+10n} {rst1*vddd})
 vrstb rst_b 0 pwl(0 {(1-rst0)*vdd} {trel} {(1-rst0)*vdd} {trel+10n} {(1-rst1)*vdd})
 

@@ -50,7 +50,7 @@ vfbm fbc fbm 0
 epd pdc 0 pd 0 1
 xlfb yc fbm pdc 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlma oc fbm oc oc sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xlsw fbm vdda oc oc sg13_lv_pmos w=0.17u l=2u ad=0.058p as=0.058p pd=1.02u ps=1.02u
+xlsw fbm vdda oc oc sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xlan llc fbm oc oc sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * and a stand-in for the pd clamp Mcl, active (gate at 0) between the
 * receptor's vout and pd: its off-current is what it would draw from pd

@@ -1,13 +1,12 @@
 .subckt photoreceptor pd vout rst rst_b en en_b vbp vcas vdda vss
 * rst and en are unused inside: rst_b (vdda levels) drives the reset switch,
 * en_b the enables. Level: vout = vfb = vdda - V_SG(Mpi) + V_GS(Nf) - V_SG(Pin)
-* + V_GS(Mfb), two pFET drops in weak inversion and two nFET drops, Nf's near
-* moderate inversion, so it tracks vdda (vdda - 0.38 to 0.39 V at 1 nA over
-* the three corners; 0.35 V at ff, 1.32 V, 0 C and 0.43 V at ss, 1.08 V,
-* 70 C) and no drop moves by more than n*U_T per e-fold of a bias current
-* (R14). vdda - vout still rises about 0.55 mV/K, so vout sits lowest at the
-* slow process, the low supply and the hot end, where a -10 % step needs
-* about 0.1 V of room under it above the vll generator's floor (below).
+* + V_GS(Mfb), two pFET and two nFET drops in weak inversion, so it tracks vdda
+* (vdda - 0.36 to 0.45 V at 1 nA over the three corners; 0.30 V at ff, 1.32 V,
+* 0 C and 0.51 V at ss, 1.08 V, 70 C) and no drop moves by more than n*U_T per
+* e-fold of a bias current (R14). The drops' densities leave vdda - vout rising
+* about 0.9 mV/K, so vout sits lowest at the slow process, the low supply and
+* the hot end; the level and the vll generator below are set for that corner.
 
 * --- feedback follower and its drain --------------------------------------
 xmfb y vfb pd vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -66,23 +65,11 @@ xmp1 s1 vbp vdda vdda sg13_lv_pmos w=2.4u l=8u ad=0.816p as=0.816p pd=5.48u ps=5
 xmpin vss pd s1 vdda sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Pin: senses pd without drawing from it; long for its drop; 10 um2 (0.7 mV);
 * not larger, as its gate loads pd.
-xmnf pn s1 s2 s2 sg13_lv_nmos w=0.15u l=56u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmnfb pn s1 s2 s2 sg13_lv_nmos w=0.15u l=56u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cisonf s2 vdda 190f
-* Nf: its W/L sets the level (vdda - vout), two fingers of 0.15u/56u, 17 um2
-* (1.1 mV). In its own p-well on s2 (an isolbox of about 5 x 60 um, ring at
-* vdda; cisonf is the well's junction to the ring, 0.21 pF at zero bias from
-* the kit's isolbox model, here a plain capacitor, as that model's diodes
-* stopped an mc sample: timestep too small; their leakage is 2-8 pA at 70 C).
-* To vdda it holds s2 near vdda while the supply ramps (Mpi off at en); rings
-* tied to their wells (60 fF on s2 and 25 fF on vout, to vss) leave vrcp
-* unsettled 1.8 ms after en at slow_cold and 100 pA. On the substrate, its
-* source s2 = vdda - V_SG(Mpi) would give it a body effect growing with vdda,
-* lowering vout at the low supply. Narrow and near moderate inversion, its
-* V_GS rises at the slow process and the hot end about as the three weak drops
-* around it do, so vdda - vout spans 0.35-0.43 V over the crossing corners:
-* vout 0.65 V at ss, 1.08 V, 70 C, while at ff, 1.32 V, 70 C it stays 0.38 V
-* under vdda, the amplifier's headroom for A1_eff 34 (0.29 V there gave 32.4).
+xmnf pn s1 s2 vss sg13_lv_nmos w=2u l=4.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Nf: its W/L sets the level (vdda - vout); 8.4 um2 (1.3 mV). W/L 0.48: as
+* high as vout goes (0.57 V at ss, 1.08 V, 70 C, where the vll generator
+* below runs short) while at ff, 1.32 V, 70 C it stays 0.36 V under vdda, the
+* amplifier's headroom for A1_eff 34 (0.29 V there gave 32.4).
 xmpn pn en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Mpn: Nf's drain cut in power-down, where Mn2 at V_GS = 0 leaks 1 nA at
 * fast_hot; apart from Mpe, as a shared enable stalled the slow_cold start.
@@ -128,43 +115,35 @@ xma vout vfb vout vout sg13_lv_pmos w=1.4u l=1.4u ad=0.476p as=0.476p pd=3.48u p
 * Ma: gate-oxide conductance vout-vfb, 0.24-6.6 pS over the corners; 2 um2
 * puts tau_adapt at 27 ms at fast_hot, and its 0.24 pS at slow_cold still
 * holds the residual gate currents on vfb within a few mV.
-xmsw vfb rst_b vout vout sg13_lv_pmos w=0.17u l=2u ad=0.058p as=0.058p pd=1.02u ps=1.02u
+xmsw vfb rst_b vout vout sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Msw: reset switch. Its gate at vdda when open keeps it off
 * through output swings of 0.25 V at fast_hot (L = 2u); its vfb-side gate
-* overlap pushes tens of fA into vfb (17 fA at typ, 95 fA at fast_hot for
-* W = 0.15u), which Man cancels. W = 0.17u, 13 % over Man's: the vll
-* generator holds Man's drain 30-80 mV further below vfb than Msw's gate sits
-* above it (below), and at 3 % per 10 mV that extra pull meets the wider
-* overlap's extra push.
+* overlap pushes 17 fA (typ) to 95 fA (fast_hot) into vfb, which Man cancels.
 * No nFET beside it: off with its gate at vss it pulled 39-236 fA from vfb.
 xman vll vfb vout vout sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * Man: the same overlap, gate on vfb over a drain held as far below vfb (vll)
-* as Msw's gate sits above it, so it pulls out what Msw pushes in (3 % per
-* 10 mV apart; Msw's wider overlap sets the balance about 50 mV further
-* apart). Long, so its channel draws no more than pA from vout.
+* as Msw's gate sits above it, so it pulls out what Msw pushes in (equal to
+* 0.2 % when the two voltages match; 3 % per 10 mV apart). Long, so its
+* channel draws no more than pA from vout.
 xmus u vbp vdda vdda sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnu u u vout vout sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmnub u u vout vout sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cisonu vout vdda 70f
-xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=200u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmnu u u vout vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmpl vll vll u vdda sg13_lv_pmos w=0.15u l=120u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmnl4 vll nbl vlm vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl5 vlm nbl vln vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl6 vln nbl vlo vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmnl7 vlo nbl vss vss sg13_lv_nmos w=1.5u l=30u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* vll = vout + V_GS(Mnu) - V_SG(Mpl): Mnu, two narrow fingers in their own
-* p-well on vout (an isolbox of about 5 x 24 um, ring at vdda; cisonu its
-* junction, as cisonf), up, and a strong pFET down. Mnu is built as Nf is, so
-* the generator's drop follows the level chain's over corners (vfb - vll 30-80
-* mV over vdda - vfb at 1 nA); at fixed currents it does not follow the light
-* level. Mus 2.3 nA in, 1.3 nA through Mpl to four mirror units in series; Mus
-* long, as its output resistance loads vout. The sink stack needs about 4 U_T
-* under vll: below that it leaves saturation, Mpl's current then follows vll,
-* and Mnu turns the difference into current into vout: a soft floor under vout
-* where vll nears 0.04 V. Mpl's length sets that floor at 0.5 V at typ, where
-* it limits how far vout falls after a flicker release (R28; a generator that
-* could not load vout let vrcp leave the array's window). At ss, 1.08 V, 70 C
-* vll rests at 0.15 V, so a -10 % step falls about 0.1 V before the floor
-* (design failures, photoreceptor).
+* vll = vout + V_GS(Mnu) - V_SG(Mpl): a weak nFET up and a strong pFET down
+* track vdda - vout over corners (vfb - vll within 60 mV of vdda - vfb at
+* 1 nA); at fixed currents they do not follow the light level. Mus 2.3 nA in,
+* 1.3 nA through Mpl to four mirror units in series; Mus long, as its output
+* resistance loads vout. The sink stack needs about 4 U_T under vll: below
+* that it leaves saturation, Mpl's current then follows vll, and Mnu turns
+* the difference into a conductance on vout that takes the amplifier's gain
+* (at ss, 1.08 V, 70 C vll must be 13 mV). Mpl's 120u and Nf's level hold
+* vll at 51 mV there (A1_eff 25.4, still under 34), and the collapse starts
+* where it limits how far vout falls after a flicker release (R28): a
+* generator that could not load vout let vrcp leave the array's window (design
+* failures, photoreceptor, single-sector peak at ss, 1.08 V, 70 C).
 
 * --- power-down -----------------------------------------------------------
 xmpk1 vout en_b pk1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u

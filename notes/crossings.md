@@ -50,40 +50,37 @@ typ-only row (20 samples).
 ## photoreceptor
 
 Benches benches/photoreceptor.sp and benches/pr_leak.sp (schematic), run once at the six
-crossing corners and the three sign-off corners on the receptor of issue 17: `signoff sim
-signoff/crossings.toml photoreceptor pr_leak --corner ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow,typ,slow_cold,fast_hot
---at ibg=1e-9 --samples 0 -j 1` on 2026-12-24. Rows of signoff/photoreceptor.toml at 1 nA;
-X = vdda - vout in reset; top and bottom: the window left at 1 nA in the array's input range
-(0.5 V to vdda - 0.25 V).
+crossing corners and the three sign-off corners on the receptor of issue 14: `signoff sim
+CONFIG photoreceptor pr_leak --corner ss_cold_hiv,ff_hot_lov,ss_hot,ff_cold,ss_capfast,ff_capslow,typ,slow_cold,fast_hot
+--at ibg=1e-9 --samples 0 -j 8` on 2026-12-23, where CONFIG includes signoff/crossings.toml
+(kept outside the repository). Rows of signoff/photoreceptor.toml at 1 nA; X = vdda - vout in
+reset; top and bottom: the window left at 1 nA in the array's input range (0.5 V to
+vdda - 0.25 V).
 
 | corner | X mV | top / bottom mV | A1_eff | overshoot % | rise us | vfb error mV | V_off mV | tau_adapt s | power-down share nA | rows |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hiv | 362 | 112 / 458 | 34.2 | 1.0 | 79 | 0.000 | 3.90 | 0.85 | 0.023 | pass |
-| ff_hot_lov | 414 | 164 / 166 | 34.4 | 2.8 | 88 | 0.001 | -3.83 | 0.027 | 0.5 | pass |
-| ss_hot | 429 | 179 / 151 | 35.0 | 0.8 | 108 | -0.002 | -0.61 | 0.38 | 0.23 | pass |
-| ff_cold | 352 | 102 / 468 | 35.3 | 1.9 | 77 | 0.000 | 1.81 | 0.048 | 0.14 | pass |
-| ss_capfast | 392 | 142 / 188 | 34.9 | 1.3 | 73 | 0.000 | 0.90 | 0.68 | 0.018 | pass |
-| ff_capslow | 384 | 134 / 436 | 35.1 | 2.0 | 101 | -0.006 | -0.10 | 0.031 | 0.63 | pass |
-| typ | 392 | 142 / 308 | 35.5 | 1.2 | 88 | 0.000 | 0.68 | 0.18 | 0.12 | pass |
-| slow_cold | 392 | 142 / 188 | 35.2 | 0.9 | 85 | 0.000 | 1.38 | 0.89 | 0.018 | pass |
-| fast_hot | 384 | 134 / 436 | 34.6 | 2.8 | 87 | -0.000 | -0.12 | 0.026 | 0.63 | pass |
+| ss_cold_hiv | 388 | 138 / 432 | 35.4 | 1.0 | 80 | -0.000 | 4.90 | 1.01 | 0.019 | pass |
+| ff_hot_lov | 414 | 164 / 166 | 34.2 | 2.9 | 83 | -0.000 | -3.19 | 0.027 | 0.52 | pass |
+| ss_hot | 511 | 261 / 69 | 25.4 | 0.6 | 104 | 0.000 | -1.22 | 0.58 | 0.052 | A1_eff missed |
+| ff_cold | 299 | 49 / 521 | 34.4 | 2.0 | 71 | -0.004 | 2.87 | 0.051 | 0.11 | pass |
+| ss_capfast | 446 | 196 / 134 | 35.1 | 1.4 | 70 | -0.000 | 0.06 | 0.79 | 0.014 | pass |
+| ff_capslow | 355 | 105 / 465 | 34.7 | 2.0 | 97 | 0.000 | 0.91 | 0.032 | 0.58 | pass |
+| typ | 404 | 154 / 296 | 35.4 | 1.3 | 83 | 0.000 | 1.43 | 0.17 | 0.078 | pass |
+| slow_cold | 446 | 196 / 134 | 35.4 | 0.9 | 82 | -0.000 | -0.77 | 0.98 | 0.014 | pass |
+| fast_hot | 355 | 105 / 465 | 34.3 | 2.9 | 83 | -0.000 | 0.98 | 0.027 | 0.58 | pass |
 
-Every row passes at every crossing. The level chain's Nf and the vll generator's Mnu, narrow and
-each in its own p-well, hold X within 352-429 mV over the crossings, so vout sits 0.65 V at ss_hot
-with vll at 0.15 V there: A1_eff 35.0, and a -10 % step falls about 0.1 V before the generator's
-floor (67 mV before). The calibrating channel at ss, 1.08 V, 70 C peaks at 112.4 mV for -10 % and
-138.9 mV for +10 % on sector 0 at 1 nA (rows single_sector_peak_neg_slow_hot and
-single_sector_peak_slow_hot), and at 100 pA at 57.4 mV for -10 % (under 60; pending:
-crossing-channel-ss_hot-100pA-neg) and 83.4 mV for +10 % (bench runs of 2026-12-24); its settle
-error, 7.7 mV, from the readout's V_off at that crossing, keeps calibration_time from holding
-there (pending). The tightest margins are A1_eff at ss_cold_hiv (0.2 over 34), where X is lowest
-at the slow process, V_off at ss_cold_hiv and ff_hot_lov (3.90 and -3.83 mV, limit 5) and the
-power-down share at fast_hot and ff_capslow (0.63 nA, at most 0.75). ss_capfast and ff_capslow
-give the slow_cold and fast_hot levels: the cap corner moves C_fb and C_in together. pr_loop at
-typ, slow_cold, fast_hot and ss_hot: phase margin at least 67.8 deg, gain margin at least 73.2 dB
-(same day). Attempts and their figures: design failures, photoreceptor, -10 % single-sector step
-at ss, 1.08 V, 70 C.
-
+ss_hot misses pr_a1_eff (25.4 against 34): X rises with temperature (about 0.9 mV/K, from the
+level chain's densities), so vout sits at 0.57 V at 1.08 V and 70 C, Man's drain vll would have
+to sit at 13 mV, and the sink under it, at 51 mV, is out of saturation and loads vout (the
+amplifier's gain falls). The binding single-sector row holds there: the calibrating channel at
+ss, 1.08 V, 70 C peaks at 74.8 mV (row single_sector_peak_slow_hot, at least 60; bench run of
+2026-12-23), and its settle error of 7.7 mV, from the readout's V_off at that crossing, keeps
+calibration_time from holding (pending). Attempts and their figures: design failures,
+photoreceptor, single-sector peak at ss, 1.08 V, 70 C. ss_cold_hiv's V_off of 4.90 mV is 0.1 mV
+inside its limit. ff_cold leaves 49 mV above vout at 1 nA and none at 10 nA, for the same slope.
+ss_capfast and ff_capslow give the slow_cold and fast_hot levels: the cap corner moves C_fb and
+C_in together. pr_loop at typ, slow_cold, fast_hot and ss_hot: phase margin at least 72.3 deg,
+gain margin at least 51.7 dB (same day).
 ## readout, mirror, trim DAC and bias
 
 Run: `signoff sim signoff/crossings.toml readout_loop ro_vfb2 ro_isum ro_loop mirror trim_dac
