@@ -31,10 +31,12 @@ First round: the plan
 :Built: a cascoded sink and a self-cascoded pFET input in the receptor's amplifier, its divider
     drawn for A1_eff ≥ 34 (R30); the readout's for A2_eff ≥ 15. The photoreceptor deck prints
     a1_eff beside cap_ratio; readout_loop prints a2_eff.
-:Rows: pr_a1_eff, pr_divider_gain, ro_a2_eff, single_sector_peak_slow_hot
+:Rows: pr_a1_eff, pr_divider_gain, ro_a2_eff, single_sector_peak_slow_hot,
+    single_sector_peak_neg_slow_hot
 :Status: (run C4) met: A1_eff 34.4-35.4 (pr_a1_eff, at least 34), A2_eff 16.4-17.5. At ss, 1.08 V,
     70 C (issue 14) A1_eff is 25.4 (bench run; pending: crossing-photoreceptor-ss_hot) and the
-    single-sector peak 74.8 mV (single_sector_peak_slow_hot, run C12).
+    single-sector peak 74.8 mV (single_sector_peak_slow_hot, run C12); for -10 % it is 49.6 mV
+    (run C16; pending, issue 17: a receptor that met it stopped CI's solver).
 
 :R3: *Global rejection on nominal devices.* With all eight sectors stepped, the plan's tails moved
     about 2 % per 75 mV of common mode and vavg trailed the receptors by microseconds, so the

@@ -41,8 +41,8 @@ of the specification not built yet. Other targets: `make corners`, `make mc`,
 
 ## Results
 
-Run C12: `bash .ci/run` on a clean clone of commit df9a21e on 2026-12-23, this
-machine, 8 cores, empty HOME, shared/ read-only, 42 minutes: exit 0; SIGNOFF
+Run C16: `bash .ci/run` on a clean clone of commit ec917a8 on 2026-12-24, this
+machine, 8 cores, empty HOME, shared/ read-only, 24 minutes: exit 0; SIGNOFF
 PASS fa_ab_array; SIGNOFF OPEN specring, every miss on the pending list
 (signoff/pending), and the circuit fault caught. Every channel, mc, flicker and
 power-down run simulates the drawn fa_ab_array from its extraction (capacitance
@@ -50,11 +50,12 @@ only) and every other block from its schematic: "extracted" below (signoff's
 report calls such figures "schematic", since not every cell is drawn). Corners:
 typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C);
 slow_hot (ss, 1.08 V, 70 C, the slow corner's passives) is run for the
-single-sector row alone.
+single-sector row alone, for a +10 % and a -10 % step.
 
 | specification row | limit | typ | slow_cold | fast_hot | slow_hot | view | status |
 |---|---|---|---|---|---|---|---|
 | single_sector_peak (+10 %, one sector, 1 nA) | ≥ 60 mV | 125.7 | 116.8 | 126.0 | 74.8 | extracted | met |
+| single_sector_peak (-10 %, one sector, 1 nA) | ≥ 60 mV | not run | not run | not run | 49.6 | extracted | unmet at slow_hot (pending) |
 | global_rejection (50 samples, before trim) | ≤ 0.25 | worst 0.0124 | | | | extracted | met |
 | polarity_symmetry (50 samples, before trim) | ≥ 0.4 | worst 0.570 | | | | extracted | met |
 | calibration_time (en to done, vout within 5 mV of its settled baseline) | ≤ 2 ms | 1.258 | 1.258 | 1.258 | does not hold | extracted | met at the three corners; unmet at slow_hot (pending) |
@@ -64,13 +65,21 @@ single-sector row alone.
 | active_current_stretch | ≤ 1.5 µA | 1.003 | | | | extracted | met |
 | single_sector_peak_100pA (stretch) | ≥ 60 mV | 127.0 | 97.1 | 117.7 | not run | extracted | met |
 
-At slow_hot the single-sector row is the project's row single_sector_peak_slow_hot;
-the same run's settle error is 7.7 mV (at most 5), from the readout's V_off at that
-crossing, so calibration_time does not hold there (pending:
-crossing-channel-ss_hot-settle, crossing-readout-ss_hot). The receptor's A1_eff
-there is 25.4 (at least 34; bench run, pending: crossing-photoreceptor-ss_hot).
+single_sector_peak fails for a -10 % step at ss, 1.08 V, 70 C: 49.6 mV (the
+project's row single_sector_peak_neg_slow_hot; pending). The stepped receptor
+rests 0.07 V above the floor that its vll generator sets, so it falls 67 mV
+where a +10 % step rises 83 mV. A receptor that met the row (112.4 mV in a bench
+run) made the solver stop in CI's mc and flicker runs and was not landed (design
+failures, photoreceptor, -10 % single-sector step at ss, 1.08 V, 70 C). A bench
+run of the landed receptor at slow_cold and 100 pA gives 49.1 mV for -10 % (no row
+runs it; pending: slow_cold-100pA-neg). The +10 % single-sector row at slow_hot
+is the project's row single_sector_peak_slow_hot; the same run's settle error is
+7.7 mV (at most 5), from the readout's V_off at that crossing, so
+calibration_time does not hold there (pending: crossing-channel-ss_hot-settle,
+crossing-readout-ss_hot). The receptor's A1_eff there is 25.4 (at least 34;
+bench run, pending: crossing-photoreceptor-ss_hot).
 
-Run C12, further: the calibrating channel settles within 0.88 / 0.02 / 1.60 mV
+Run C16, further: the calibrating channel settles within 0.88 / 0.02 / 1.60 mV
 of its settled baseline (settle_error), and cal_fsm's stdcell netlist on
 transistors matches the RTL at every corner (fsm_matches_rtl); at 10 nA it peaks
 at 146.4 / 133.5 / 155.8 mV with err 0. The receptors' vfb at the rst_pr fall lies
@@ -83,13 +92,17 @@ all-eight step with 20, 50 and 100 µs edges gives a global ratio of 0.0064 / 0.
 (mc_delta_sigma); the trimmed codes span 73 to 153 and vout − vref after release
 lies within -2.32 to +1.48 mV. The receptor's A1_eff is 35.4 / 35.4 / 34.3 and its
 V_off spread 0.888 mV over 20 samples at typ (pr_leak_offset_sigma). Misses, each in
-signoff/pending: flicker_window_lo -82.1 mV (slow_cold), flicker_window_hi
--120.5 mV (fast_hot), flicker_window_hi_10nA -89.6 mV, ab_delta_pm_neg
--19.25 mV (slow_cold). Run time (scripts/run_times.py): longest run 16.3 minutes
-(≤ 20), longest mc sample 3.51 minutes (≤ 2: over), 324.8 minutes of run wall time
-in all (≤ 180: over).
+signoff/pending: single_sector_peak_neg_slow_hot 49.6 mV, flicker_window_lo -82.1 mV
+(slow_cold), flicker_window_hi -120.5 mV (fast_hot), flicker_window_hi_10nA -89.6 mV,
+ab_delta_pm_neg -19.25 mV (slow_cold). Run time (scripts/run_times.py): longest run
+9.2 minutes (≤ 20), longest mc sample 2.04 minutes (≤ 2: over), 179.9 minutes of run
+wall time in all (≤ 180), with no other work on the machine.
 
-Earlier runs: C11 (commit bbdf65e, the receptor of issue 14) lost mc samples 4, 20
+Earlier runs: C15 (commit 3536e6c) and C14 (commit d9f7424) ran the receptor of
+issue 17 and had SIGNOFF FAIL: solver stops in mc, flicker, flicker_trim and
+wake_long runs (design failures); C12 and C13 (commits df9a21e and 17e2a48) had the
+figures above on the same netlists, with 324.8 minutes of run wall time on a shared
+machine; C11 (commit bbdf65e, the receptor of issue 14) lost mc samples 4, 20
 and 21 to solver stops, mended in the mc deck after it (design failures); C10 (commit
 33f46ea) had exit 0 on the receptor before issue 14, whose single-sector peak at slow_hot
 was 49.5 mV in a bench run; C9 (commit d2a3a56) stopped at mc sample 31 in the supply ramp, mended

@@ -72,9 +72,11 @@ vdda - 0.25 V).
 ss_hot misses pr_a1_eff (25.4 against 34): X rises with temperature (about 0.9 mV/K, from the
 level chain's densities), so vout sits at 0.57 V at 1.08 V and 70 C, Man's drain vll would have
 to sit at 13 mV, and the sink under it, at 51 mV, is out of saturation and loads vout (the
-amplifier's gain falls). The binding single-sector row holds there: the calibrating channel at
-ss, 1.08 V, 70 C peaks at 74.8 mV (row single_sector_peak_slow_hot, at least 60; bench run of
-2026-12-23), and its settle error of 7.7 mV, from the readout's V_off at that crossing, keeps
+amplifier's gain falls). The binding single-sector row holds there for +10 % and not for -10 %:
+the calibrating channel at ss, 1.08 V, 70 C peaks at 74.8 mV for +10 % (row
+single_sector_peak_slow_hot, at least 60; bench run of 2026-12-23) and 49.6 mV for -10 % (row
+single_sector_peak_neg_slow_hot, pending; design failures, -10 % single-sector step at ss,
+1.08 V, 70 C), and its settle error of 7.7 mV, from the readout's V_off at that crossing, keeps
 calibration_time from holding (pending). Attempts and their figures: design failures,
 photoreceptor, single-sector peak at ss, 1.08 V, 70 C. ss_cold_hiv's V_off of 4.90 mV is 0.1 mV
 inside its limit. ff_cold leaves 49 mV above vout at 1 nA and none at 10 nA, for the same slope.

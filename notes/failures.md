@@ -319,40 +319,43 @@ at 1 nA, G = vout - vll (the vll generator's drop), typ / slow_cold / fast_hot.
 - Tried on operating points only (no bench): Mnu on the substrate (0.15u-3u wide) put G at
   ss_hot 50-100 mV over typ's; Mpl as two weak pFETs in their own wells put it 3 mV under
   typ's but 50 mV over it at slow_cold and ss_cold_hiv and 95 mV under it at ff_hot_lov.
-- Kept: attempt 4 with Msw 0.17u wide (0.15u): at 3 % per 10 mV, Man's pull at the
-  generator's 30-80 mV over X meets the wider overlap's push. The two p-wells went in first as
-  the kit's isolbox (ring at vdda): its diodes stopped the photoreceptor bench's power-up at
-  ss_cold_hiv (timestep too small in xisonf at 24.7 us) and mc sample 35 (at 0.19 ms), and
-  leak 2-8 pA at 70 C; they stand in the netlist as the wells' junction capacitance to the ring
-  (190 fF on s2, 70 fF on vout, to vdda), a plain load as the wire estimates are. The same
-  capacitance to vss stopped nothing but, with the ring tied to its well (60 fF and 25 fF to the
-  substrate), left vrcp at 0.92 V at 1.9 ms at slow_cold and 100 pA (vfb 0.62 V) and the
-  single-sector peak there at 43.6 mV: with s2 on vss the amplifier's input starts on while the
-  supply ramps. The photoreceptor bench's en edges went from 10 to 100 ns: with 10 ns the
-  ss_cold_hiv run stopped 4.7 us after en (timestep too small on vbp). On the kept netlist:
-  V_off 0.68 / 1.38 / -0.12 mV, -0.61 at ss_hot, 3.90 at ss_cold_hiv, -3.83 at ff_hot_lov
-  (4.90 and -3.19 before); X 392 / 392 / 384 mV, 429 at ss_hot, 352-414 at the other
-  crossings; vll 145 mV at ss_hot; A1_eff 35.5 / 35.2 / 34.6, 35.0 at ss_hot, 34.2 at
-  ss_cold_hiv (notes/crossings.md). Hand runs of the photoreceptor deck, -10 % steps: -114.4 /
-  -104.7 / -125.7 mV, -102.6 at ss_hot. Channel at slow_cold: +10 % 115.7 mV, -10 % 136.6 mV;
-  at 100 pA +10 % 118.8 mV, -10 % 119.9 mV (49.1 before); at ss_hot: -10 % 112.4 mV, +10 %
-  138.9 mV. pr_leak_offset_sigma 0.696 / 1.355 / 0.603 mV and pr_dc_spread 2.58 / 2.52 / 2.75
-  mV (20 samples each); pr_loop phase margin at least 67.8 deg.
-- What it cost: vrcp rests 54 mV higher at slow_cold, so the top of the array's window comes
-  closer there: flicker_window_hi at slow_cold -64.7 mV (-44.1 in run C12),
-  flicker_window_hi_10nA -128.9 mV (-89.6), and the 10 nA single-sector peak at slow_cold
-  PEAK10N; at typ flicker_window_hi -107.4 mV (-98.0). flicker_window_lo at slow_cold -74.2
-  mV (-82.1), flicker_window_hi at fast_hot -111.1 mV (-120.5), flicker_window_lo at typ
-  +5.6 mV (+6.2); flicker bench with steps of 10 us at most (below).
-- Bench, flicker deck: with steps of 20 us at most, the slow_cold 10 nA run on a netlist with
-  both wells' capacitance to vss stopped at 0.31 ms
-  (timestep too small on ibias), where the receptors' wake clamps switch; steps of 10 us at
-  most run every case, and moved the 1 nA window figures by 0.5 mV at most.
-- Still open, at the crossing only: -10 % at ss_hot and 100 pA, 57.4 mV (135.7 before, when
-  vrcp sat on the collapsed generator at 0.43 V, under the array's window; +10 % there 83.4
-  mV): vrcp rests at 0.543 V with vll at 56 mV, the place that slow_cold at 100 pA held
-  before. A floor low enough for it at ss_hot would let vrcp fall out of the array's window at
-  typ after a flicker release (attempts 1 and 3).
+- Attempt 5, not landed: attempt 4 with Msw 0.17u wide (0.15u): at 3 % per 10 mV, Man's pull
+  at the generator's 30-80 mV over X meets the wider overlap's push. The two p-wells went in
+  first as the kit's isolbox (ring at vdda): its diodes stopped the photoreceptor bench's
+  power-up at ss_cold_hiv (timestep too small in xisonf at 24.7 us) and mc sample 35, and leak
+  2-8 pA at 70 C; they then stood as the wells' junction capacitance to the ring (190 fF on s2,
+  70 fF on vout, to vdda). On that netlist (commit d9f7424): every photoreceptor row met at the
+  nine corners of notes/crossings.md with the photoreceptor bench's en edges at 100 ns (10 ns
+  stopped ss_cold_hiv 4.7 us after en); V_off 0.68 / 1.38 / -0.12 mV, 3.90 at ss_cold_hiv,
+  -3.83 at ff_hot_lov; X 392 / 392 / 384 mV, 429 at ss_hot, 352-414 at the other crossings;
+  A1_eff 35.5 / 35.2 / 34.6, 35.0 at ss_hot, 34.2 at ss_cold_hiv; pr_leak_offset_sigma 0.696 /
+  1.355 / 0.603 mV; pr_dc_spread 2.58 mV at typ. Channel: -10 % at ss_hot 112.4 mV, +10 %
+  138.9 mV; slow_cold +10 % 115.7 mV, -10 % 136.6 mV, at 100 pA 118.8 / 119.9 mV; -10 % at
+  ss_hot and 100 pA 57.4 mV. Flicker (steps of 10 us at most; 20 us stopped a slow_cold 10 nA
+  run on an intermediate netlist): flicker_window_lo +5.6 mV at typ, -74.2 at slow_cold (-82.1
+  in run C12); flicker_window_hi -107.4 / -64.7 / -111.1 mV (-98.0 / -44.1 / -120.5);
+  flicker_window_hi_10nA -128.9 mV (-89.6): vrcp rests 54 mV higher at slow_cold.
+- Why it did not land: run C14 (a clean clone of d9f7424) lost mc samples 20, 22, 42 and 49 at
+  0.19-0.20 ms and flicker_trim's 180-degree phase at the second clk_cmp rise (0.336 ms),
+  timestep too small on ibias. With s2 held near vdda by the well's capacitance the amplifier
+  turns on about 70 us after en, abruptly, and the eight wake clamps engage. Run C15 (3536e6c,
+  the start-up train of benches/startup.sp lengthened from 80 to 160 us and flicker_trim's
+  time points moved to the mc deck's) ran those, but lost the nominal mc runs with 20 and
+  50 us edges, flicker at typ with release at the trough and wake_long, all at 0.19 ms. Hand
+  runs of the start of C15's 20 us mc run (0.3 ms): with s2's capacitance to vss (the ring tied
+  to the well, 60 fF; or both rings so) no stop with either train; but with s2 on vss the
+  channel at slow_cold and 100 pA peaked at 42.7 mV for +10 % (49.3 for -10 %): vrcp0 stood at
+  0.92 V at 1.9 ms with vfb at 0.62 V, the amplifier on from en and the receptor not
+  recovered before the step. No variant ran clean and kept the 100 pA rows within the session;
+  the receptor of 17e2a48 stays.
+- Found on the way, not mended: the receptor of 17e2a48 gives 49.1 mV at slow_cold and 100 pA
+  for a -10 % step (pending: slow_cold-100pA-neg), where vrcp rests at 0.531 V with vll at
+  74 mV, on the same floor.
+- Levers left: the s2 well's junction capacitance is what moves the amplifier's turn-on (a
+  smaller well: one 0.15u/28u finger, about half the capacitance, at twice the V_T spread; or
+  s2 pulled to a defined level in power-down); or a floor that is not the generator's collapse,
+  placed by absolute level, so that G can follow X without setting the floor (attempts 1-4
+  show the floor and the cancellation pull G apart at typ and ss_hot).
 
 ## fa_ota, antibump, mirror
 
