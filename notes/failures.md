@@ -298,7 +298,7 @@ at 1 nA, G = vout - vll (the vll generator's drop), typ / slow_cold / fast_hot.
   (A1_eff 35 would give about -126). A -10 % step needs vll at rest near 0.15 V there.
 - The same weakness at a sign-off corner, found on the way: slow_cold, 100 pA, -10 % gave
   49.1 mV on commit 17e2a48 (channel, --at ibg=1e-10 --at step=-0.1; vrcp rests at 0.531 V,
-  vll 74 mV). No row runs -10 % at 100 pA.
+  vll 74 mV), on the same floor. No row runs -10 % at 100 pA (pending: slow_cold-100pA-neg).
 - Not kept 1, Mpl alone (0.15u/40u): vll 107 mV at ss_hot, step -78.7 mV, A1_eff 33.6; the
   floor fell everywhere: flicker_window_lo at typ -17.2 mV (+6.2 before), slow_cold -102.5.
 - Not kept 2, Nf in its own p-well (2u/4.2u, bulk on s2): the body effect had made X fall with
@@ -348,9 +348,6 @@ at 1 nA, G = vout - vll (the vll generator's drop), typ / slow_cold / fast_hot.
   0.92 V at 1.9 ms with vfb at 0.62 V, the amplifier on from en and the receptor not
   recovered before the step. No variant ran clean and kept the 100 pA rows within the session;
   the receptor of 17e2a48 stays.
-- Found on the way, not mended: the receptor of 17e2a48 gives 49.1 mV at slow_cold and 100 pA
-  for a -10 % step (pending: slow_cold-100pA-neg), where vrcp rests at 0.531 V with vll at
-  74 mV, on the same floor.
 - Levers left: the s2 well's junction capacitance is what moves the amplifier's turn-on (a
   smaller well: one 0.15u/28u finger, about half the capacitance, at twice the V_T spread; or
   s2 pulled to a defined level in power-down); or a floor that is not the generator's collapse,
